@@ -1,0 +1,10 @@
+#!/bin/sh
+# The conversion control's bench under Icarus Verilog: prints "checks = N" and "failures = N".
+# Exits non-zero when it can't compile or run, or prints no failures line.
+set -eu
+out=${SIGNOFF_DIR:-build/logic}
+mkdir -p "$out"
+iverilog -g2012 -Wall -o "$out/rapdual_ctrl_tb.vvp" rtl/rapdual_ctrl.sv tb/rapdual_ctrl_tb.sv
+vvp -n "$out/rapdual_ctrl_tb.vvp" > "$out/tb.log"
+cat "$out/tb.log"
+grep -q '^failures = [0-9]' "$out/tb.log"
