@@ -1,0 +1,96 @@
+* convert: one Rapdual conversion at {vin}, transistors, logic in d_cosim (Icarus).
+* Prints code, n2, pre_rd, code_err_lsb, conv_us, power_uw (the specification's rows
+* convert_075, convert_025, conversion_time, power).
+*
+* The conversion control runs in Icarus through rtl/rapdual_cosim.sv (one input vector
+* din = {clk, rst_n, start, cmp}, one output vector dout = {sel_in, sel_gnd, sel_ref,
+* rst_int, code[7:0], done, busy, error}); `make` builds build/rapdual_cosim before sign-off.
+* d_cosim maps the first node of each list to the vector's most significant bit.
+*
+* Timing: clk rises at k us and falls at k + 0.5 us (the comparator decides on the falling
+* edge, the logic samples on the rising edge). rst_n rises at 2.2 us; start is high from
+* 10.2 to 11.2 us and is sampled at 11 us: the conversion runs from 11 us.
+* The integrating capacitor starts charged (out at 1.7 V, vg at vcm): the IDLE state after
+* rst_n must hold it in reset, or PRE_RD times out (a case of the plan's second review).
+
+.param vin = 0.75
+* end of the run: 11 us + START..RUN_UP (1+2+24+73+128) + N2 (288 - 256 vin, cut 321)
+* + DONE + 6 us of margin
+* (computed in .control from the sources' values: a .param is not a control vector)
+
+.include $ROOT/netlist/rapdual.spice
+.include $ROOT/netlist/core.spice
+
+vdd  vdd  0 {vdd}
+vss  vss  0 0
+vvin vin  0 {vin}
+vref vrefp 0 {vrefp}
+vvcm vcm  0 {vcm}
+
+vclk clk  0 pulse(0 {vdd} 0 2n 2n 0.498u 1u)
+vrn  rstn 0 pwl(0 0 2.2u 0 2.202u {vdd})
+vst  st   0 pwl(0 0 10.2u 0 10.202u {vdd} 11.2u {vdd} 11.202u 0)
+
+xdut vdd vss vin vrefp vcm clk sel_in sel_gnd sel_ref rst_int cmp rapdual
+
+* logic in Icarus: analog to digital at mid supply, digital back to 0/vdd
+aadc [clk rstn st cmp] [dclk drst dst dcmp] abr
+.model abr adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1n fall_delay=1n)
+adut [dclk drst dst dcmp] [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dbusy derr] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rapdual_cosim"]
+adac [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dbusy derr]
++ [sel_in sel_gnd sel_ref rst_int c7 c6 c5 c4 c3 c2 c1 c0 done busy err] dbr
+.model dbr dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+.ic v(xdut.out)=1.7 v(xdut.vg)={vcm}
+
+.save v(done) v(err) v(sel_ref) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
+.save v(xdut.out) v(xdut.vg) v(cmp) v(rst_int) v(sel_in)
+
+.control
+set num_threads=1
+option method=gear
+let vin_v = @vvin[dc]
+let vdd_v = @vdd[dc]
+let tstop = 11u + 228u + 1u*min(321, 296 - 256*vin_v) + 8u
+tran 20n $&tstop 0 50n
+* the result: done rises on the clock edge that ends RUN_DOWN; code is read half a clock later
+meas tran tdone when v(done)=0.9 rise=1
+meas tran tdfall when v(done)=0.9 fall=1
+let tread = tdone + 0.5u
+meas tran vc7 find v(c7) at=$&tread
+meas tran vc6 find v(c6) at=$&tread
+meas tran vc5 find v(c5) at=$&tread
+meas tran vc4 find v(c4) at=$&tread
+meas tran vc3 find v(c3) at=$&tread
+meas tran vc2 find v(c2) at=$&tread
+meas tran vc1 find v(c1) at=$&tread
+meas tran vc0 find v(c0) at=$&tread
+meas tran verr find v(err) at=$&tread
+* PRE_RD and RUN_DOWN are the two intervals with sel_ref high
+meas tran tp_on when v(sel_ref)=0.9 rise=1
+meas tran tp_off when v(sel_ref)=0.9 fall=1
+meas tran tr_on when v(sel_ref)=0.9 rise=2
+meas tran tr_off when v(sel_ref)=0.9 fall=2
+* supply power over the conversion, from the start sample to the end of DONE
+meas tran iavg avg i(vdd) from=11u to=$&tdfall
+let bit = (vc7 gt 0.9)*128 + (vc6 gt 0.9)*64 + (vc5 gt 0.9)*32 + (vc4 gt 0.9)*16
+let code_v = bit + (vc3 gt 0.9)*8 + (vc2 gt 0.9)*4 + (vc1 gt 0.9)*2 + (vc0 gt 0.9)
+let n2_v = floor((tr_off - tr_on)/1u + 0.5)
+let pre_v = floor((tp_off - tp_on)/1u + 0.5)
+let conv_v = (tdfall - 11u)/1u
+let pw = -iavg*vdd_v*1e6
+if verr gt 0.9
+  echo "convert: the logic flagged an error; no code"
+else
+  let code = code_v
+  let code_err_lsb = code_v - 256*vin_v
+  print code code_err_lsb
+end
+let n2 = n2_v
+let pre_rd = pre_v
+let conv_us = conv_v
+let power_uw = pw
+print n2 pre_rd conv_us power_uw
+.endc
+.end
