@@ -1,0 +1,35 @@
+# Rapdual: an 8-bit dual-slope housekeeping ADC on SKY130.
+#   make convert VIN=0.75   one conversion at tt, transistors + logic in d_cosim; prints code and N2
+#   make test               the project's sign-off (CI's command)
+#   make logic              the conversion control's SystemVerilog bench alone
+
+VIN     ?= 0.75
+SIGNOFF ?= signoff
+CONFIG  := signoff/rapdual.toml
+
+.PHONY: all convert test logic clean
+
+all: build/rapdual_cosim
+
+# The logic as Icarus runs it inside ngspice's d_cosim (benches/convert.sp).
+build/rapdual_cosim: rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
+
+convert: build/rapdual_cosim
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(VIN) | tee build/convert.log
+	@line=$$(grep "^convert tt vin=" build/convert.log | head -1); \
+	code=$$(echo "$$line" | grep -o ' code=[0-9]*' | cut -d= -f2); \
+	n2=$$(echo "$$line" | grep -o ' n2=[0-9]*' | cut -d= -f2); \
+	if [ -z "$$code" ] || [ -z "$$n2" ]; then echo "convert: no code (see build/convert.log)"; exit 1; fi; \
+	echo "vin = $(VIN) V: code = $$code, N2 = $$n2"
+
+logic:
+	sh tb/run_logic.sh
+
+test: build/rapdual_cosim
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build spec/table.md spec/values.csv
