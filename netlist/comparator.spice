@@ -15,8 +15,11 @@ XMt2  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 * ---- preamp: input pair in weak inversion, triode PMOS loads ----
 XM1   xa inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
 XM2   xb inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
-XML1  xa vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=40
-XML2  xb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=40
+* each load is two series W/L = 0.42/20 devices (the kit's longest bin is L = 20)
+XML1a xa1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+XML1b xa  vss xa1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+XML2a xb1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+XML2b xb  vss xb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
 
 * ---- clock inverter ----
 XMci_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
