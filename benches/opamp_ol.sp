@@ -1,56 +1,76 @@
 * opamp_ol: the op-amp cell's own figures (Rapdual), bias + opamp schematic.
-* opamp_supply_ua: the op-amp's supply current (its vdd pin) in the follower at vcm.
-* swing_lo_v, swing_hi_v: the follower's input swept 0.8..1.75 V; the range of out over which
-*   the follower's error stays within 2 mV of its error at vcm (gain kept above ~54 dB),
-*   at the corner's vdd. The row needs 1.05..1.50 V at 1.7 V.
-* The loop gain with its real load is the opamp_ac bench's (core).
+* The op-amp as an inverting amplifier of gain -1 about vcm (100 MOhm in, 100 MOhm back),
+* inp at vcm: its inputs stay at vcm, as in the integrator, while out is swept.
+* opamp_supply_ua: the op-amp's supply current (its vdd pin) with out at vcm.
+* swing_lo_v, swing_hi_v: the range of out, around vcm, over which the op-amp's incremental
+*   DC gain -d(out)/d(vg) stays at or above 66 dB (the open-loop gain row), at the corner's vdd.
+*   The converter needs 1.05..1.50 V at 1.7 V.
+* gain_min_db: the smallest incremental gain over out = 1.05..1.50 V.
 
 vdd  vdd 0 {vdd}
 vop  vddop 0 {vdd}
 vss  vss 0 0
-vin  inp 0 {vcm}
+vvcm vcm 0 {vcm}
+vsrc src 0 {vcm}
 xb   vdd vss ibop ibcmp bias
-xop  vddop vss inp out out ibop opamp
+xop  vddop vss vcm vg out ibop opamp
 xd   ibcmp ibcmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+r1   src vg 100Meg
+r2   vg  out 100Meg
 .nodeset v(xb.nr)=0.07
 
-.save v(out) v(inp) i(vop)
+* tight tolerances: vg moves by well under a microvolt a step
+.option reltol=1e-7 vntol=1e-12 abstol=1e-16
+
+.save v(out) v(vg) i(vop)
 
 .control
 set num_threads=1
-op
-let opamp_supply_ua = -i(vop)*1e6
-let e0 = v(out) - v(inp)
-print opamp_supply_ua
-dc vin 0.8 1.75 0.005
-let err = abs(v(out) - v(inp) - e0[0])
-let ok = err lt 2m
-* contiguous range around vcm where ok
+* src 0.5..1.75 V: out runs 1.75..0.5 V; index 125 is src = vcm
+dc vsrc 0.5 1.75 0.005
+let k0 = 125
+let iop = -i(vop)
+let opamp_supply_ua = iop[k0]*1e6
+let vo = v(out)
+let a = -deriv(v(out))/deriv(v(vg))
+let adb = db(abs(a))
+let ok = adb ge 66
 let n = length(ok)
-let k0 = 65
 let lo = k0
 let hi = k0
 let i = k0
-while i ge 0
+while i lt n
   if ok[i] gt 0.5
     let lo = i
   else
     break
   end
-  let i = i - 1
+  let i = i + 1
 end
 let i = k0
-while i lt n
+while i ge 0
   if ok[i] gt 0.5
     let hi = i
   else
     break
   end
-  let i = i + 1
+  let i = i - 1
 end
-let vo = v(out)
 let swing_lo_v = vo[lo]
 let swing_hi_v = vo[hi]
-print swing_lo_v swing_hi_v
+* smallest gain with out inside 1.05..1.50 V
+let inr = (vo ge 1.05) * (vo le 1.50)
+let gmin = 1000
+let i = 0
+while i lt n
+  if inr[i] gt 0.5
+    if adb[i] lt gmin
+      let gmin = adb[i]
+    end
+  end
+  let i = i + 1
+end
+let gain_min_db = gmin
+print opamp_supply_ua swing_lo_v swing_hi_v gain_min_db
 .endc
 .end

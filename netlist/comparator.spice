@@ -1,6 +1,7 @@
 * comparator: clocked comparator of Rapdual (Rapdual architecture, "Blocks").
 * inp = integrator output, inn = vcm; out = 1 when inp > inn.
-* Continuous NMOS-input preamp (gain ~10, PMOS triode loads) -> StrongARM latch -> NAND SR latch.
+* Continuous NMOS-input preamp (gain ~10, PMOS triode loads) -> StrongARM latch -> inverters ->
+* NOR SR latch (the architecture's NAND SR latch on the inverted outputs: the same function).
 * Clock: the latch evaluates while clk is LOW (clkb = not clk drives the tail and the resets), so
 * it decides on the falling edge of clk and precharges while clk is high; the SR latch holds the
 * decision through the next rising edge, where the logic samples out.
@@ -12,14 +13,14 @@ XMib  ib  ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XMt1  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XMt2  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 
-* ---- preamp: input pair in weak inversion, triode PMOS loads ----
+* ---- preamp: input pair in weak inversion (WL = 40 um^2: 1.1 mV sigma for the pair), ----
+* ---- triode PMOS loads (gate on vss, the kit's longest L; W = 0.5, since 0.42/20 stops ngspice at ss: Pclm < 0): ~0.7 MOhm at tt, gain ~5 ----
+* ---- (the plan's 10 needs two in series, which saturate and stick after an overload),  ----
+* ---- outputs ~0.2 V below vdd (the StrongARM's inputs). R rises ~1.6x at ss_cold.       ----
 XM1   xa inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
 XM2   xb inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
-* each load is two series W/L = 0.42/20 devices (the kit's longest bin is L = 20)
-XML1a xa1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
-XML1b xa  vss xa1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
-XML2a xb1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
-XML2b xb  vss xb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+XML1  xa vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
+XML2  xb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
 
 * ---- clock inverter ----
 XMci_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -28,8 +29,11 @@ XMci_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * ---- StrongARM latch (evaluates while clkb is high) ----
 * inp > inn: xb > xa, so d1/o1 fall first: o1 = 0 sets the SR latch (out = 1).
 XMs0  s   clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3
-XMs1  d1  xb  s   vss sky130_fd_pr__nfet_01v8 w=2 l=1
-XMs2  d2  xa  s   vss sky130_fd_pr__nfet_01v8 w=2 l=1
+* Ms1/Ms2 small (Cgs ~ 3 fF): when s falls at the clock edge their Cgs kicks the preamp's
+* high-impedance outputs (0.26 V common-mode kick with W/L = 2/1, ~4x less now). Their
+* offset (~7 mV sigma) is divided by the preamp's gain (~5).
+XMs1  d1  xb  s   vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XMs2  d2  xa  s   vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 XMs3  o1  o2  d1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 XMs4  o2  o1  d2  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 XMs5  o1  o2  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
@@ -39,15 +43,22 @@ XMr2  o2  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMr3  d1  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMr4  d2  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
-* ---- NAND SR latch: q = nand(o1, qb), qb = nand(o2, q) ----
-XNa_n1 q   o1 na  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNa_n2 na  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNa_p1 q   o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNa_p2 q   qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNb_n1 qb  o2 nb  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNb_n2 nb  q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNb_p1 qb  o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNb_p2 qb  q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* ---- o1/o2 buffers: each StrongARM output sees the same one-inverter load whatever ----
+* ---- the SR latch holds (a latch loading o1/o2 directly gave state-dependent kicks)  ----
+XIa_n o1b o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIa_p o1b o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIb_n o2b o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIb_p o2b o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+
+* ---- NOR SR latch: q = nor(o2b, qb), qb = nor(o1b, q); o1b = 1 sets q ----
+XNa_n1 q   o2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNa_n2 q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNa_p1 na  o2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNa_p2 q   qb  na  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNb_n1 qb  o1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNb_n2 qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNb_p1 nb  o1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNb_p2 qb  q   nb  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * ---- output buffer ----
 XBo1_n ob  q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

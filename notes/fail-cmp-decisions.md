@@ -1,0 +1,17 @@
+# Comparator: wrong decisions in cmp_tran (four causes, one after the other)
+
+1. Preamp stuck at the bottom. The first loads (PMOS, gate on vss, W/L = 0.42/40 as two
+   series L = 20 devices; the kit's longest bin is L = 20) dropped 1.4 V at 0.25 uA: both
+   preamp outputs sat at the tail (0.4 V), the pair in triode, no gain. Fix: one device
+   per load, about 0.7 MOhm, outputs 0.2 V below vdd, gain ~5 (the plan asked ~10).
+2. State-dependent load. The NAND SR latch loaded o1/o2 directly, so each StrongARM output
+   saw a load that depended on the latch's previous state. Fix: an inverter on each of o1
+   and o2, and a NOR SR latch on the inverted outputs (the same function).
+3. Kit model stop. pfet_01v8 at W/L = 0.42/20 stops ngspice at ss ("Pclm is not positive",
+   BSIM4 parameter check): the ss_cold run gave no figures. Fix: W = 0.5.
+4. Simulator accuracy. With the trapezoidal rule at a 1 ns step, and with gear at its
+   default truncation bound (trtol = 7) at ss_cold, the sub-ns regeneration was integrated
+   wrongly and +-1..10 mV inputs were decided inverted; the same circuit with a 0.05 ns
+   trapezoidal step decided right. Fix (bench, not circuit): option method=gear trtol=1 in
+   every deck that clocks the comparator (cmp_tran: 0 errors of 12 at tt, ss_cold, ff_hot;
+   delay 1.8 / 2.9 / 1.4 ns; supply 0.58 / 0.54 / 0.88 uA).
