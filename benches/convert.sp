@@ -49,7 +49,9 @@ adac [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone d
 
 .control
 set num_threads=1
-option method=gear
+* gear with a strict truncation-error bound: the default (trtol = 7) integrates the
+* comparator's sub-ns regeneration wrongly at ss_cold (notes/fail-cmp-decisions.md)
+option method=gear trtol=1
 let vin_v = @vvin[dc]
 let vdd_v = @vdd[dc]
 let tstop = 11u + 228u + 1u*min(321, 296 - 256*vin_v) + 8u

@@ -40,7 +40,7 @@ xm3  vdd vss vin3 vrefp bi bg br rfar3 inmux
 vin3 vin3 0 0.75
 rld  rfar3 vcm 20Meg
 
-.save v(vin) v(rfar1) v(out2) v(vdd)
+.save v(vin) v(rfar1) v(out2) v(vdd) v(vcm)
 .save v(xm3.n_in) v(xm3.p_in) v(xm3.n_gnd) v(xm3.p_gnd) v(xm3.n_ref) v(xm3.p_ref)
 
 .control
@@ -48,8 +48,19 @@ set num_threads=1
 dc vvin 0 1.625 0.025
 let ron = (v(vin) - v(rfar1))/56e-9
 let inmux_ron_kohm = vecmax(ron)/1e3
-meas dc vin_worst find v(vin) when ron=vecmax(ron)
+let vv = v(vin)
+let rmax = vecmax(ron)
+let vin_worst = -1
+let i = 0
+while i lt length(ron)
+  if ron[i] ge rmax
+    let vin_worst = vv[i]
+  end
+  let i = i + 1
+end
 let rstsw_ron_kohm = (v(vcm) - v(out2))[0]/100e-9/1e3
+echo "vin at the worst inmux Ron: $&vin_worst V"
+print inmux_ron_kohm rstsw_ron_kohm
 
 tran 0.01n 500n
 let lo = 0.1*v(vdd)[0]
@@ -79,7 +90,6 @@ meas tran h_p when v(xm3.p_gnd)=$&hi fall=1 td=390n
 meas tran h_n when v(xm3.n_gnd)=$&lo rise=1 td=390n
 let gap4 = min(h_p, h_n) - max(g_n, g_p)
 let inmux_bbm_ns = min(min(gap1, gap2), min(gap3, gap4))*1e9
-echo "vin at the worst inmux Ron: $&vin_worst V"
-print inmux_ron_kohm rstsw_ron_kohm inmux_bbm_ns
+print inmux_bbm_ns
 .endc
 .end
