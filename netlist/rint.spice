@@ -17,7 +17,7 @@
 * the 1 us clock's band).
 *
 * Noise: in ngspice the kit's body resistor (r = expression of v()) becomes a behavioural
-* element that is noiseless; see the noise sources below and benches/rc_value.sp.
+* element that is noiseless; see the noise source at the end and benches/rc_value.sp.
 .subckt rint a b vss
 XR01 a n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 XR02 n1 n2 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
@@ -39,4 +39,10 @@ XR17 n16 n17 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 XR18 n17 n18 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 XR19 n18 n19 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 XR20 n19 b vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
+* The body's thermal noise, which the kit's behavioural body lacks in ngspice: Rnz's noise
+* current (no DC: nz is held at vss by Vnz) is copied across a-b by Fnz, 4kT/(20 MOhm).
+* Noise only: it carries no current in op, ac or tran (benches/rc_value.sp checks it).
+Rnz nz  vss 20Meg
+Vnz nz  vss 0
+Fnz a   b   Vnz 1
 .ends rint
