@@ -1,15 +1,15 @@
 * cmp_offset: the comparator's input offset (Rapdual), bias + comparator schematic.
-* inn = vcm; inp ramps from vcm - 12 mV at 0.25 mV a clock (1 MHz), so each falling clock
-* edge sees an input 0.25 mV above the last. The SR latch starts at out = 0; the first
-* decision out = 1 marks the trip: cmp_vos_mv = inp - vcm at that falling edge, less half a
+* inn = vcm; inp sits at vcm - 15 mV for 4 us (four decisions of 0 whatever the latch's
+* start), then ramps at 0.25 mV a clock (1 MHz), so each falling clock edge sees an input
+* 0.25 mV above the last. The first rise of out after 4 us marks the trip: cmp_vos_mv = inp - vcm at that falling edge, less half a
 * step. Preamp lag: 0.25 mV/us * ~0.15 us, under 0.05 mV. Run with mismatch samples.
 
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 vinn inn 0 {vcm}
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
-* ramp: vcm - 12 mV at t = 0, +0.25 mV/us, to vcm + 12 mV at 96 us
-vinp inp 0 pwl(0 {vcm-12m} 96u {vcm+12m})
+* ramp: vcm - 15 mV until 4 us, +0.25 mV/us, to vcm + 15 mV at 124 us
+vinp inp 0 pwl(0 {vcm-15m} 4u {vcm-15m} 124u {vcm+15m})
 xb   vdd vss ibop ibcmp bias
 xd   ibop ibop vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
 xc   vdd vss inp inn clk out ibcmp comparator
@@ -22,9 +22,9 @@ xc   vdd vss inp inn clk out ibcmp comparator
 set num_threads=1
 * gear with a strict truncation-error bound, as in cmp_tran (notes/fail-cmp-decisions.md)
 option method=gear trtol=1
-tran 20n 97u 0 50n
+tran 20n 125u 0 50n
 let half = 0.5*vecmax(v(clk))
-meas tran t1 when v(out)=$&half rise=1
+meas tran t1 when v(out)=$&half rise=1 td=4u
 * the falling edge that made this decision: the last k + 0.5 us before t1
 let te = (floor(t1*1e6 - 0.5) + 0.5)*1e-6
 meas tran vi find v(inp) at=$&te

@@ -1,26 +1,28 @@
 * comparator: clocked comparator of Rapdual (Rapdual architecture, "Blocks").
 * inp = integrator output, inn = vcm; out = 1 when inp > inn.
-* Continuous NMOS-input preamp (gain ~10, PMOS triode loads) -> StrongARM latch -> inverters ->
+* Continuous NMOS-input preamp (gain ~10, poly resistor loads) -> StrongARM latch -> inverters ->
 * NOR SR latch (the architecture's NAND SR latch on the inverted outputs: the same function).
 * Clock: the latch evaluates while clk is LOW (clkb = not clk drives the tail and the resets), so
 * it decides on the falling edge of clk and precharges while clk is high; the SR latch holds the
 * decision through the next rising edge, where the logic samples out.
-* ib: 0.25 uA sourced by the bias cell into the NMOS diode Mib here.
+* ib: 0.25 uA sourced by the bias cell into the NMOS diode Mib here; the preamp runs at 1 uA.
 .subckt comparator vdd vss inp inn clk out ib
 
-* ---- bias: ib diode and the preamp tail (2 x 0.25 uA) ----
+* ---- bias: ib diode and the preamp tail (4 x 0.25 uA = 1 uA: gm1 ~ 13 uS for gain ~10) ----
 XMib  ib  ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XMt1  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XMt2  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+XMt3  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+XMt4  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 
 * ---- preamp: input pair in weak inversion (WL = 40 um^2: 1.1 mV sigma for the pair), ----
-* ---- triode PMOS loads (gate on vss, the kit's longest L; W = 0.5, since 0.42/20 stops ngspice at ss: Pclm < 0): ~0.7 MOhm at tt, gain ~5 ----
-* ---- (the plan's 10 needs two in series, which saturate and stick after an overload),  ----
-* ---- outputs ~0.2 V below vdd (the StrongARM's inputs). R rises ~1.6x at ss_cold.       ----
+* ---- res_xhigh_po loads of 0.8 MOhm (l = 108 um at 7.38 kOhm/um, w = 0.35):          ----
+* ---- 0.5 uA a side drops 0.4 V, gain gm1*R ~ 13 uS * 0.8 MOhm ~ 10 at every corner.   ----
+* ---- (PMOS triode loads starved at ss_cold: notes/fail-cmp-decisions.md)              ----
 XM1   xa inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
 XM2   xb inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
-XML1  xa vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XML2  xb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
+XRL1  vdd xa vss sky130_fd_pr__res_xhigh_po_0p35 l=108
+XRL2  vdd xb vss sky130_fd_pr__res_xhigh_po_0p35 l=108
 
 * ---- clock inverter ----
 XMci_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -28,16 +30,16 @@ XMci_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * ---- StrongARM latch (evaluates while clkb is high) ----
 * inp > inn: xb > xa, so d1/o1 fall first: o1 = 0 sets the SR latch (out = 1).
-XMs0  s   clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3
-* Ms1/Ms2 small (Cgs ~ 3 fF): when s falls at the clock edge their Cgs kicks the preamp's
-* high-impedance outputs (0.26 V common-mode kick with W/L = 2/1, ~4x less now). Their
-* offset (~7 mV sigma) is divided by the preamp's gain (~5).
-XMs1  d1  xb  s   vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XMs2  d2  xa  s   vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XMs3  o1  o2  d1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XMs4  o2  o1  d2  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XMs5  o1  o2  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
-XMs6  o2  o1  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XMs0  s   clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
+* Latch offset: Ms1/Ms2 at W/L = 4/0.5 (sigma(Vt) ~ 3.5 mV each), the cross-coupled pairs at
+* 2/0.5; the latch's ~7 mV sigma is divided by the preamp's gain (~10). Their Cgs (~11 fF)
+* kicks the preamp's outputs when s falls; the kick is mostly common-mode.
+XMs1  d1  xb  s   vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XMs2  d2  xa  s   vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XMs3  o1  o2  d1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XMs4  o2  o1  d2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XMs5  o1  o2  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
+XMs6  o2  o1  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 XMr1  o1  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMr2  o2  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMr3  d1  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -15,3 +15,9 @@
    trapezoidal step decided right. Fix (bench, not circuit): option method=gear trtol=1 in
    every deck that clocks the comparator (cmp_tran: 0 errors of 12 at tt, ss_cold, ff_hot;
    delay 1.8 / 2.9 / 1.4 ns; supply 0.58 / 0.54 / 0.88 uA).
+5. Offset. With Ms1/Ms2 at 1/0.5 and a preamp gain of ~5, cmp_offset (30 samples, tt) gave
+   sigma = 4.7 mV, and 11 samples tripped outside +-12 mV. Fix: preamp tail 1 uA (gain ~10),
+   Ms1/Ms2 4/0.5, cross-coupled pairs 2/0.5: |mean| + 3 sigma = 2.6 mV.
+6. Loads starved at ss_cold. At 0.5 uA a side the PMOS triode loads (0.5/20) could not carry
+   the pair's current at ss_cold (|Vt| ~ 1.2 V at 1.7 V): both preamp outputs sat at the tail
+   (0.1 V). Fix: res_xhigh_po loads of 0.8 MOhm, whose drop does not hang on the PMOS |Vt|.
