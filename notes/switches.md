@@ -1,0 +1,19 @@
+# Switches: input multiplexer and reset T-switch
+
+Both use nfet_01v8_lvt / pfet_01v8_lvt transmission gates at L = 0.35 um (the plan allows
+the _lvt devices for the switches; the op-amp alone is fixed to nfet/pfet_01v8).
+
+On-resistance at its real current, from `sw_ron` (2026-12-25, schematic):
+
+| corner | inmux, worst over vin 0..1.625 V at 56 nA | rstsw at vcm, 100 nA |
+|---|---|---|
+| tt | 2.06 kOhm | 8.51 kOhm |
+| ss_cold | 4.11 kOhm | 10.37 kOhm |
+
+The limit is 20 kOhm for each (the plan's error budget counts 20 kOhm for the input TG).
+
+Reset switch leakage into vg while open, `rstsw_leak`: 0.45 pA at tt, 2.54 pA at ff_hot
+(limit 25 pA); with vg 7 mV off vcm (the op-amp's 3-sigma offset) 2.56 pA at ff_hot.
+
+Input multiplexer break-before-make, `sw_ron` (each select line's rise 0.2 ns before the
+other's fall): gap 0.18 ns at tt, 0.29 ns at ss_cold (positive: no overlap).
