@@ -40,9 +40,10 @@ XR18 n17 n18 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 XR19 n18 n19 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 XR20 n19 b vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 * The body's thermal noise, which the kit's behavioural body lacks in ngspice: Rnz's noise
-* current (no DC: nz is held at vss by Vnz) is copied across a-b by Fnz, 4kT/(20 MOhm).
+* current (no DC: nz is held at vss by Vnz) is copied across a-b by Fnz, 4kT/R. Rnz follows
+* the kit's res_xhigh_po sheet resistance at this corner (2000 Ohm/sq nominal), as rint does.
 * Noise only: it carries no current in op, ac or tran (benches/rc_value.sp checks it).
-Rnz nz  vss 20Meg
+Rnz nz  vss {20e6*sw_sky130_fd_pr__res_xhigh_po_rs/2000}
 Vnz nz  vss 0
 Fnz a   b   Vnz 1
 .ends rint
