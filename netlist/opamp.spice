@@ -32,16 +32,20 @@ XM5b  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
 
 * ---- input pair: 0.25 uA a side, weak inversion (IC ~ 0.05), WL = 40 um^2 for offset ----
 * M1 (inn) on the mirror's diode side, M2 (inp) on the output side: out follows inp.
+* Offset share (hand estimate from the operating point's gm, one Pelgrom coefficient fitted
+* to opamp_offset's sigma of 2.13 mV): pair 33 %, mirror 59 %, buffer sinks 7 % of the variance.
 XM1   d1  inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2
 XM2   o1  inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2
 
-* ---- PMOS mirror: 0.5 uA each (I1 + I9), W/L = 16/2.5 (WL = 40 um^2) ----
+* ---- PMOS mirror: 0.5 uA each (I1 + I9), W/L = 16/2.5 (WL = 40 um^2), gm/Id ~ 17: ----
+* ---- gm3 = 8.8 uS against gm1 = 6.6 uS, the largest offset share (59 %)          ----
 XM3   d1  d1  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
 XM4   o1  d1  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
 
 * ---- current buffers: common-gate M9, gate on the unit diode (~0.75 V), 0.25 uA each ----
 * W/L = 16/1: deep weak inversion, the lowest Vgs9, so s9 stays above M10's saturation.
 XM9   o1  ib  s9  vss sky130_fd_pr__nfet_01v8 w=16 l=1
+* M10a/M10b: one unit each (gm 2.3 uS at gm/Id 9): 7 % of the offset variance
 XM10a s9  ib  vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
 XM9b  d1  ib  s9b vss sky130_fd_pr__nfet_01v8 w=16 l=1
 XM10b s9b ib  vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
