@@ -29,7 +29,8 @@ logic:
 	sh tb/run_logic.sh
 
 test: build/rapdual_cosim
+	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'; echo
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
-	rm -rf build spec/table.md spec/values.csv
+	rm -rf build
