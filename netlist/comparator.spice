@@ -17,19 +17,21 @@ XMt4  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 
 * ---- preamp: input pair in weak inversion (WL = 40 um^2: 1.1 mV sigma for the pair), ----
 * ---- res_xhigh_po loads of 0.8 MOhm (l = 108 um at 7.38 kOhm/um, w = 0.35):          ----
-* ---- 0.5 uA a side drops 0.4 V, gain gm1*R ~ 13 uS * 0.8 MOhm ~ 10 at every corner.   ----
+* ---- 0.5 uA a side drops 0.4 V, gain gm1*R ~ 13 uS * 0.8 MOhm ~ 10 (R +-15% over the  ----
+* ---- kit's corners; gm1 = I/(n*Vt) of a PTAT current stays nearly constant).           ----
 * ---- (PMOS triode loads starved at ss_cold: notes/fail-cmp-decisions.md)              ----
 XM1   xa inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
 XM2   xb inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
 XRL1  vdd xa vss sky130_fd_pr__res_xhigh_po_0p35 l=108
 XRL2  vdd xb vss sky130_fd_pr__res_xhigh_po_0p35 l=108
 
-* ---- clock inverter ----
+* ---- clock inverter (min size: it drives ~10 fF of gates) ----
 XMci_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMci_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * ---- StrongARM latch (evaluates while clkb is high) ----
-* inp > inn: xb > xa, so d1/o1 fall first: o1 = 0 sets the SR latch (out = 1).
+* inp > inn makes xb > xa; o1 then falls (cmp_tran checks the sense): o1 = 0 sets the SR latch
+* (out = 1). Ms0 2/0.3: the tail switch, strong enough that regeneration starts within ~1 ns.
 XMs0  s   clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
 * Latch offset: Ms1/Ms2 at W/L = 4/0.5 (sigma(Vt) ~ 3.5 mV each), the cross-coupled pairs at
 * 2/0.5; the latch's ~7 mV sigma is divided by the preamp's gain (~10). Their Cgs (~11 fF)
@@ -40,19 +42,20 @@ XMs3  o1  o2  d1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XMs4  o2  o1  d2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XMs5  o1  o2  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 XMs6  o2  o1  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
+* Mr1..Mr4: precharge switches, min size (they have half a clock to precharge)
 XMr1  o1  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMr2  o2  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMr3  d1  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMr4  d2  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * ---- o1/o2 buffers: each StrongARM output sees the same one-inverter load whatever ----
-* ---- the SR latch holds (a latch loading o1/o2 directly gave state-dependent kicks)  ----
+* ---- the SR latch holds (a latch on o1/o2 directly loads them by its state)         ----
 XIa_n o1b o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIa_p o1b o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XIb_n o2b o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIb_p o2b o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
-* ---- NOR SR latch: q = nor(o2b, qb), qb = nor(o1b, q); o1b = 1 sets q ----
+* ---- NOR SR latch: q = nor(o2b, qb), qb = nor(o1b, q); o1b = 1 sets q; min-size gates ----
 XNa_n1 q   o2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNa_n2 q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNa_p1 na  o2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -62,7 +65,7 @@ XNb_n2 qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNb_p1 nb  o1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNb_p2 qb  q   nb  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
-* ---- output buffer ----
+* ---- output buffer (min size: drives the logic's one input) ----
 XBo1_n ob  q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XBo1_p ob  q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XBo2_n out ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -4,9 +4,11 @@
    series L = 20 devices; the kit's longest bin is L = 20) dropped 1.4 V at 0.25 uA: both
    preamp outputs sat at the tail (0.4 V), the pair in triode, no gain. Fix: one device
    per load, about 0.7 MOhm, outputs 0.2 V below vdd, gain ~5 (the plan asked ~10).
-2. State-dependent load. The NAND SR latch loaded o1/o2 directly, so each StrongARM output
-   saw a load that depended on the latch's previous state. Fix: an inverter on each of o1
-   and o2, and a NOR SR latch on the inverted outputs (the same function).
+2. State-dependent load (suspected, not shown). The NAND SR latch loaded o1/o2 directly, so
+   each StrongARM output saw a load that depended on the latch's previous state. An inverter
+   on each of o1 and o2, with a NOR SR latch on the inverted outputs (the same function),
+   went in; the wrong decisions stayed, and cause 4 below turned out to be theirs. The
+   buffers were kept for the symmetric load.
 3. Kit model stop. pfet_01v8 at W/L = 0.42/20 stops ngspice at ss ("Pclm is not positive",
    BSIM4 parameter check): the ss_cold run gave no figures. Fix: W = 0.5.
 4. Simulator accuracy. With the trapezoidal rule at a 1 ns step, and with gear at its
