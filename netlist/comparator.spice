@@ -9,6 +9,7 @@
 .subckt comparator vdd vss inp inn clk out ib
 
 * ---- bias: ib diode and the preamp tail (4 x 0.25 uA = 1 uA: gm1 ~ 13 uS for gain ~10) ----
+* unit W/L = 1/4: L long enough for the tail's current to follow ib within a few %
 XMib  ib  ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XMt1  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XMt2  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
@@ -17,7 +18,8 @@ XMt4  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 
 * ---- preamp: input pair in weak inversion (WL = 40 um^2: 1.1 mV sigma for the pair), ----
 * ---- res_xhigh_po loads of 0.8 MOhm (l = 108 um at 7.38 kOhm/um, w = 0.35):          ----
-* ---- 0.5 uA a side drops 0.4 V, gain gm1*R ~ 13 uS * 0.8 MOhm ~ 10 (R +-15% over the  ----
+* ---- 0.5 uA a side drops 0.4 V, gain gm1*R ~ 13 uS * 0.8 MOhm ~ 10 (op at tt: 0.41 V, ----
+* ---- gain 9.0; R +-15% over the                                                         ----
 * ---- kit's corners; gm1 = I/(n*Vt) of a PTAT current stays nearly constant).           ----
 * ---- (PMOS triode loads starved at ss_cold: notes/fail-cmp-decisions.md)              ----
 XM1   xa inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
@@ -31,7 +33,7 @@ XMci_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * ---- StrongARM latch (evaluates while clkb is high) ----
 * inp > inn makes xb > xa; o1 then falls (cmp_tran checks the sense): o1 = 0 sets the SR latch
-* (out = 1). Ms0 2/0.3: the tail switch, strong enough that regeneration starts within ~1 ns.
+* (out = 1). Ms0 2/0.3: the tail switch; clock edge to out is 1.7 ns at tt (cmp_tran).
 XMs0  s   clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
 * Latch offset: Ms1/Ms2 at W/L = 4/0.5 (sigma(Vt) ~ 3.5 mV each), the cross-coupled pairs at
 * 2/0.5; the latch's ~7 mV sigma is divided by the preamp's gain (~10). Their Cgs (~11 fF)
