@@ -6,8 +6,8 @@
 * The clock is held low: the comparator draws only its static current.
 
 .param tramp = 1m
-* resistor voltage in the operating state (a guess near it is all .nodeset needs)
-.param nr_on = 0.1
+* resistor voltage in the operating state (69 mV at tt; a value near it is all .nodeset needs)
+.param nr_on = 0.07
 
 .include $ROOT/netlist/core.spice
 

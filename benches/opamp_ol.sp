@@ -61,16 +61,23 @@ let swing_hi_v = vo[hi]
 * smallest gain with out inside 1.05..1.50 V
 let inr = (vo ge 1.05) * (vo le 1.50)
 let gmin = 1000
+let npts = 0
 let i = 0
 while i lt n
   if inr[i] gt 0.5
+    let npts = npts + 1
     if adb[i] lt gmin
       let gmin = adb[i]
     end
   end
   let i = i + 1
 end
-let gain_min_db = gmin
+* no sweep point inside 1.05..1.50 V: fail loudly (an undefined vector voids the run)
+if npts lt 1
+  let gain_min_db = no_point_in_1v05_to_1v50
+else
+  let gain_min_db = gmin
+end
 print opamp_supply_ua swing_lo_v swing_hi_v gain_min_db
 .endc
 .end
