@@ -3,7 +3,7 @@
 The findings are those of the plan's design review (Rapdual design review, "R1" to "R8").
 Each row names the run or test that answers it and the figure it gave. Runs named
 `signoff sim BENCH --corner C` were made on 2026-12-25 on the schematic (no block is drawn
-yet); the figures were checked against the CI run of 2026-12-25 05:30 (the README's table).
+yet); the figures were checked against the CI run of 2026-12-25 05:41 UTC (the README's table).
 
 | Finding | Answered by | Figure |
 |---|---|---|
