@@ -4,6 +4,9 @@
 * cint_pf: cint top plate driven with 1 V ac at 1 kHz, bottom plate at 1.2 V dc (out's
 *   middle): C = |I| / (2 pi f). The bottom plate's wire load (to vss) is not in it.
 * rc_us: the product, the integrator's time constant (600 us nominal).
+* rint_m40_mohm, rint_27_mohm, rint_105_mohm: rint over temperature (a dc sweep of the
+*   temperature at this corner's process and passives); rint_cold_pct, rint_hot_pct: the change
+*   from 27 C to -40 C and to 105 C, in % (the kit's res_xhigh_po coefficient: about +18 / -18).
 * rint_noise_ratio: rint's open-circuit noise PSD at 10 Hz over 4kTR, taken from a plain
 *   resistor at the same temperature (1 = a resistor's
 *   thermal noise; the kit's body alone gives 0 in ngspice).
@@ -39,6 +42,15 @@ let cint_pf = abs(i(vtop))/(2*pi*1e3)*1e12
 print cint_pf
 let rc_us = $rv*cint_pf
 print rc_us
+* rint against temperature: -40, 27 and 105 C (points 0, 67 and 145 of a 1 K sweep)
+dc temp -40 105 1
+let rt = @vvcm[dc]/abs(i(vvcm))/1e6
+let rint_m40_mohm = rt[0]
+let rint_27_mohm = rt[67]
+let rint_105_mohm = rt[145]
+let rint_cold_pct = 100*(rint_m40_mohm/rint_27_mohm - 1)
+let rint_hot_pct = 100*(rint_105_mohm/rint_27_mohm - 1)
+print rint_m40_mohm rint_27_mohm rint_105_mohm rint_cold_pct rint_hot_pct
 noise v(nb) vnin dec 1 10 10
 let snb = onoise_spectrum^2
 set sb = "$&snb"
