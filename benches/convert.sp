@@ -1,6 +1,10 @@
 * convert: one Rapdual conversion at {vin}, transistors, logic in d_cosim (Icarus).
 * Prints code, n2, pre_rd, code_err_lsb, conv_us, power_uw (the specification's rows
-* convert_075, convert_025, conversion_time, power).
+* convert_075, convert_025, conversion_time, power) and out_peak_v, the integrator's highest
+* output from the start sample to the result (the run-up's peak at zero input).
+*
+* Sources as on a board: vin through 10 kOhm (the largest source impedance the converter
+* takes), the clock through 1 kOhm with 3 ns edges (a driver, not an ideal step).
 *
 * The conversion control runs in Icarus through rtl/rapdual_cosim.sv (one input vector
 * din = {clk, rst_n, start, cmp}, one output vector dout = {sel_in, sel_gnd, sel_ref,
@@ -23,11 +27,13 @@
 
 vdd  vdd  0 {vdd}
 vss  vss  0 0
-vvin vin  0 {vin}
+vvin vins 0 {vin}
+rvin vins vin 10k
 vref vrefp 0 {vrefp}
 vvcm vcm  0 {vcm}
 
-vclk clk  0 pulse(0 {vdd} 0 2n 2n 0.498u 1u)
+vclk clks 0 pulse(0 {vdd} 0 3n 3n 0.497u 1u)
+rclk clks clk 1k
 vrn  rstn 0 pwl(0 0 2.2u 0 2.202u {vdd})
 vst  st   0 pwl(0 0 10.2u 0 10.202u {vdd} 11.2u {vdd} 11.202u 0)
 
@@ -45,12 +51,12 @@ adac [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone d
 .ic v(xdut.out)=1.7 v(xdut.vg)={vcm}
 
 .save v(done) v(err) v(sel_ref) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
-.save v(xdut.out) v(xdut.vg) v(cmp) v(rst_int) v(sel_in)
+.save v(xdut.out) v(xdut.vg) v(cmp) v(rst_int) v(sel_in) v(clk)
 
 .control
 set num_threads=1
 * gear with a strict truncation-error bound: the default (trtol = 7) integrates the
-* comparator's sub-ns regeneration wrongly at ss_cold (notes/fail-cmp-decisions.md)
+* comparator's sub-ns regeneration wrongly at ss_cold (note "Comparator: wrong decisions in cmp_tran")
 option method=gear trtol=1
 let vin_v = @vvin[dc]
 let vdd_v = @vdd[dc]
@@ -76,6 +82,9 @@ meas tran tr_on when v(sel_ref)=0.9 rise=2
 meas tran tr_off when v(sel_ref)=0.9 fall=2
 * supply power over the conversion, from the start sample to the end of DONE
 meas tran iavg avg i(vdd) from=11u to=$&tdfall
+* the integrator's peak from the start sample (out starts charged at 1.7 V in IDLE's reset,
+* which has discharged it by then) to the result
+meas tran opk max v(xdut.out) from=12u to=$&tdfall
 let bit = (vc7 gt 0.9)*128 + (vc6 gt 0.9)*64 + (vc5 gt 0.9)*32 + (vc4 gt 0.9)*16
 let code_v = bit + (vc3 gt 0.9)*8 + (vc2 gt 0.9)*4 + (vc1 gt 0.9)*2 + (vc0 gt 0.9)
 let n2_v = floor((tr_off - tr_on)/1u + 0.5)
@@ -93,6 +102,7 @@ let n2 = n2_v
 let pre_rd = pre_v
 let conv_us = conv_v
 let power_uw = pw
-print n2 pre_rd conv_us power_uw
+let out_peak_v = opk
+print n2 pre_rd conv_us power_uw out_peak_v
 .endc
 .end

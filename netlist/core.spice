@@ -1,4 +1,4 @@
-* core: the drawn analog block of Rapdual (Rapdual architecture, "Blocks").
+* core: the drawn analog block of Rapdual.
 * bias + integrator op-amp (inp = vcm, inn = vg) + comparator (inp = out, inn = vcm).
 * Budget <= 8 uA. A parent: decks .include it; its leaves are listed cells of the sign-off.
 .subckt core vdd vss vcm vg out clk cmp

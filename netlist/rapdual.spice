@@ -1,4 +1,4 @@
-* rapdual: the whole converter's analog part (Rapdual architecture, "Signal flow").
+* rapdual: the whole converter's analog part.
 * core + input multiplexer + integrator reset switch + 20 MOhm rint + 30 pF cint.
 * The conversion control (rtl/rapdual_ctrl.sv) drives sel_in, sel_gnd, sel_ref, rst_int
 * and samples cmp. A parent: decks .include it and netlist/core.spice.

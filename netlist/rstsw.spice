@@ -1,4 +1,4 @@
-* rstsw: the integrator's reset switch across cint (Rapdual architecture, "Blocks").
+* rstsw: the integrator's reset switch across cint.
 * T-switch: vg --TG1-- mid --TG2-- out; while open (rst low) TG3 ties mid to vcm, so TG1
 * sees only vg - vcm (the op-amp's offset, a few mV) across it and leaks almost nothing into
 * vg; TG2's leakage from out (1.05..1.50 V) flows into vcm through TG3 instead.
