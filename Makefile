@@ -34,3 +34,11 @@ test: build/rapdual_cosim
 
 clean:
 	rm -rf build
+
+# The drawn analog block, from its Magic script; the log goes to build/lay_core.log.
+.PHONY: layout
+layout: build/core.gds
+
+build/core.gds: layout/core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/lay_core.log 2>&1 || { tail -20 build/lay_core.log; exit 1; }
