@@ -10,6 +10,11 @@
 *   while its NMOS gate is above 10% of vdd or its PMOS gate below 90%; the figure is the
 *   smallest gap, over the four changes, between the old channel's last device off and the new
 *   channel's first device on (negative = overlap).
+* inmux_runup_err_mv, inmux_rundown_err_mv: the error at rfar while integrating, from the off
+*   channels' leakage and the drops, with vin = 0.75 V through 10 kOhm (the largest source
+*   impedance) and rfar loaded by 20 MOhm to vcm (rint): run-up (IN selected) v(rfar) - 0.75 V,
+*   run-down (REF selected) v(rfar) - vrefp. At 1.7 V and 105 C an lvt PMOS whose source sits
+*   at vrefp (1.625 V) has only 75 mV of off bias and leaks a few hundred nA.
 
 vdd  vdd 0 {vdd}
 vss  vss 0 0
@@ -40,7 +45,17 @@ xm3  vdd vss vin3 vrefp bi bg br rfar3 inmux
 vin3 vin3 0 0.75
 rld  rfar3 vcm 20Meg
 
-.save v(vin) v(rfar1) v(out2) v(vdd) v(vcm)
+* ---- error at rfar while integrating: run-up (IN) and run-down (REF) ----
+vsu  vsu 0 0.75
+rsu  vsu vinu 10k
+xm4  vdd vss vinu vrefp vdd vss vss rfaru inmux
+rlu  rfaru vcm 20Meg
+vsd  vsd 0 0.75
+rsd  vsd vind 10k
+xm5  vdd vss vind vrefp vss vss vdd rfard inmux
+rld2 rfard vcm 20Meg
+
+.save v(vin) v(rfar1) v(rfaru) v(rfard) v(vrefp) v(out2) v(vdd) v(vcm)
 .save v(xm3.n_in) v(xm3.p_in) v(xm3.n_gnd) v(xm3.p_gnd) v(xm3.n_ref) v(xm3.p_ref)
 
 .control
@@ -59,6 +74,9 @@ while i lt length(ron)
   let i = i + 1
 end
 let rstsw_ron_kohm = (v(vcm) - v(out2))[0]/100e-9/1e3
+let inmux_runup_err_mv = (v(rfaru)[0] - 0.75)*1e3
+let inmux_rundown_err_mv = (v(rfard)[0] - v(vrefp)[0])*1e3
+print inmux_runup_err_mv inmux_rundown_err_mv
 echo "vin at the worst inmux Ron: $&vin_worst V"
 print inmux_ron_kohm rstsw_ron_kohm
 

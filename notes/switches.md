@@ -1,7 +1,10 @@
 # Switches: input multiplexer and reset T-switch
 
-Both use nfet_01v8_lvt / pfet_01v8_lvt transmission gates at L = 0.35 um (the plan allows
-the _lvt devices for the switches; the op-amp alone is fixed to nfet/pfet_01v8).
+The reset switch and the input multiplexer's IN channel use nfet_01v8_lvt / pfet_01v8_lvt
+transmission gates at L = 0.35 um (the op-amp alone is fixed to nfet/pfet_01v8). The
+multiplexer's GND and REF channels are standard devices since the crossing runs: an lvt PMOS
+with its source at vrefp leaks at 1.7 V and 105 C (note "Input multiplexer: off-channel
+leakage at 1.7 V and 105 C").
 
 On-resistance at its real current, from `sw_ron` (2026-12-25, schematic):
 
