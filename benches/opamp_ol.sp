@@ -4,8 +4,12 @@
 * opamp_supply_ua: the op-amp's supply current (its vdd pin) with out at vcm.
 * swing_lo_v, swing_hi_v: the range of out, around vcm, over which the op-amp's incremental
 *   DC gain -d(out)/d(vg) stays at or above 66 dB (the open-loop gain row), at the corner's vdd.
-*   The converter needs 1.05..1.50 V at 1.7 V.
-* gain_min_db: the smallest incremental gain over out = 1.05..1.50 V.
+*   The converter needs 1.05..1.52 V at 1.7 V.
+* gain_min_db: the smallest incremental gain over out = 1.05..1.52 V (the run-up peaks near
+*   1.51 V at RC 375 us).
+* pair_vds_v: the input pair's drain-source voltage, o1 - tail (inner nets of the op-amp),
+*   with out at vcm: its headroom out of triode. The vectors are saved by name, so a renamed
+*   net leaves them undefined and voids the run.
 
 vdd  vdd 0 {vdd}
 vop  vddop 0 {vdd}
@@ -22,7 +26,7 @@ r2   vg  out 100Meg
 * tight tolerances: vg moves by well under a microvolt a step
 .option reltol=1e-7 vntol=1e-12 abstol=1e-16
 
-.save v(out) v(vg) i(vop)
+.save v(out) v(vg) i(vop) v(xop.o1) v(xop.tail)
 
 .control
 set num_threads=1
@@ -58,8 +62,8 @@ while i ge 0
 end
 let swing_lo_v = vo[lo]
 let swing_hi_v = vo[hi]
-* smallest gain with out inside 1.05..1.50 V
-let inr = (vo ge 1.05) * (vo le 1.50)
+* smallest gain with out inside 1.05..1.52 V
+let inr = (vo ge 1.05) * (vo le 1.52)
 let gmin = 1000
 let npts = 0
 let i = 0
@@ -72,12 +76,18 @@ while i lt n
   end
   let i = i + 1
 end
-* no sweep point inside 1.05..1.50 V: fail loudly (an undefined vector voids the run)
+* no sweep point inside 1.05..1.52 V: fail loudly (an undefined vector voids the run)
 if npts lt 1
-  let gain_min_db = no_point_in_1v05_to_1v50
+  let gain_min_db = no_point_in_1v05_to_1v52
 else
   let gain_min_db = gmin
 end
 print opamp_supply_ua swing_lo_v swing_hi_v gain_min_db
+* pair headroom at out = vcm (index k0); printed alone, so that a missing net costs only
+* this figure (ngspice then prints no line for it and the row is not measured)
+let vo1 = v(xop.o1)
+let vtail = v(xop.tail)
+let pair_vds_v = vo1[k0] - vtail[k0]
+print pair_vds_v
 .endc
 .end

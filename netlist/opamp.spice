@@ -1,64 +1,108 @@
-* opamp: the integrator's two-stage op-amp (Rapdual architecture, "Blocks").
+* opamp: the integrator's two-stage op-amp.
 * NMOS input pair, PMOS mirror, PMOS second stage, NMOS sink; current-buffer compensation
 * after "Design Procedure for Two-Stage CMOS Operational Amplifiers Employing Current Buffer"
-* (Mahattanakul), Table II with the compensation condition of its Section III:
-*   Cc = 1 pF from out to the source s9 of the common-gate NMOS M9, whose drain is the
-*   first-stage output o1.  wu = gm1/Cc ~ 2*pi*1.1 MHz (gm1 = 0.25 uA * 27/V ~ 7 uS).
-*   gm9 = tan(PM)*wu*CL*(1 + Cgs9/Cc) = 2.14 * 7 Mrad/s * 0.45 pF * 1.05 ~ 7 uS, CL = cint's
-*   bottom plate 0.21 pF + the comparator's input ~ 0.2 pF + wiring: I9 = 0.25 uA in weak
-*   inversion (gm/Id ~ 25).
-*   Table II's step 3 sets wT6 = gm6/C1 = tan(PM)*wu*CL/Cc ~ 7 Mrad/s through a long L6;
-*   here M6 must stay short (headroom, below), so C1 is an explicit 0.6 pF at o1 (C1 below):
-*   gm6/C1 = 9 uS/0.9 pF ~ 10 Mrad/s. Without it the non-dominant pair is complex (the
-*   follower peaks by 16 dB: notes/fail-opamp-peaking.md).
-* The same buffer (M9b, M10b, no Cc) sits on the mirror's diode branch, so both mirror
-* devices carry I1 + I9 = 0.5 uA and the mirror stays balanced (no systematic offset).
-* Headroom (the design's tightest spot, ss_cold at 1.7 V): the PMOS |Vt| is ~1.05 V at
-* L >= 2, so o1 = vdd - Vsg6 sits near 0.6 V while the pair's tail is vcm - Vgs1 ~ 0.45 V;
-* the mirror and M6 are kept short and wide (W/L = 16/2.5) for the lowest Vsg with
-* WL = 40 um^2.
-* Current: ib 0.25 + tail 0.5 + buffers 2 x 0.25 + second stage 0.5 = 1.75 uA (budget 4 uA).
-* Unit NMOS sink: W/L = 1.1/20 (the kit's longest bin; gm/Id ~ 9 at 0.25 uA); sinks are
-* separate unit instances so each draws its own mismatch.
+* (Mahattanakul): Cc from out to the source s9 of the common-gate NMOS M9, whose drain is
+* the first-stage output o1. The same buffer (M9b, no Cc) sits on the mirror's diode node d1.
+*
+* The buffers' bias current I9 comes from PMOS sources Mp/Mpb into o1 and d1 and leaves
+* through the sinks M10a/M10b, so the mirror carries only the pair's 0.25 uA a side (the
+* first cut ran I1 + I9 through it, and its gm was 81 % of the offset variance). Sources
+* and sinks are long stacks at low gm/Id. A difference between Ip and I10 that is the same
+* on both sides only moves the mirror's current and leaves no offset (Ip within 1.1 % of
+* I10 at every corner).
+*
+* Headroom: the pair's Vds is o1 - tail = (vdd - Vsg6) - (vcm - Vgs1). M6 and the mirror run
+* at one current density, 0.25 uA per 32 um at L = 2.5 (Vsg6 = Vsg3, so o1 = d1: systematic
+* offset under 0.02 mV at every corner); the pair at W/L = 0.4 lowers the tail.
+* Operating point (opamp_ol): o1 - tail = 0.42 V tt, 0.23 V ss_cold, 0.16 V sf_cold.
+*
+* Compensation (the paper's Section III): wu = gm1/Cc with gm1 = 4.9 uS (tt), Cc = 1.11 pF;
+* p3 = gm6/C1 with C1 = M6's own gate (Cgg6 0.51 pF at tt, gm6 9.1 uS), so no explicit C1.
+* What limits the phase margin is that pole, the mirror's pole gm3/C(d1) (both set by the
+* mirror's current density, the headroom's lever) and the pair's tail capacitance, which
+* at high frequency turns the pair's whole signal into the mirror's path: the pair's area
+* is held at 58 um^2 a side (2 x 2.8/14 a side: pm 69.4 deg at sf_cold, 0.47 dB of
+* peaking at ff_hot_low).
+* opamp_ac: pm 72.9 deg (sf_cold) .. 85.7 deg (ss_cold), 74.6 deg at fs, 1.7 V, -40 C; ugf
+* 0.65 MHz (ss_cold) .. 1.03 MHz (ff_hot); no peaking; gain >= 92.8 dB. With drawn junction
+* areas (W x 0.29 um) on every device, pm falls by about 1.2 deg.
+*
+* Current (op-amp pin, out at vcm): tail 0.5 + buffers 2 x 0.25 + second stage 0.5 + the
+* sources' diode branch 0.25 = 1.80 uA at tt, 2.48 uA at ff_hot (budget 4 uA).
+*
+* Offset: opamp_offset, 100 seeds at tt: mean -0.13 mV, sigma 1.10 mV, |mean| + 3 sigma
+* 3.41 mV (sigma 1.10 mV at ss_cold, 1.13 mV at sf_cold). Group shares below: dVos/dVgs
+* of each device from an operating-point run at tt, times the kit's sigma(Vt) for its W
+* and L (nfet 3.36 mV*um, pfet 5.86 mV*um, over sqrt(WL)); they add up to 1.14 mV.
+*
+* Unit NMOS current source: two 1.1/20 in series (L = 40 in effect), a copy of the ib diode.
 * nfet_01v8 / pfet_01v8 only.
 .subckt opamp vdd vss inp inn out ib
 
-* ---- bias: ib (0.25 uA from the bias cell) into the unit diode ----
-XMb   ib  ib  vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+* ---- bias: ib (0.25 uA from the bias cell) into the unit diode (0.84 V at tt) ----
+XMb1  ib   ib  mb   vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XMb2  mb   ib  vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
 
 * ---- tail: 2 units, 0.5 uA ----
-XM5a  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
-XM5b  tail ib vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM5a1 tail ib  m5a  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM5a2 m5a  ib  vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM5b1 tail ib  m5b  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM5b2 m5b  ib  vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
 
-* ---- input pair: 0.25 uA a side, weak inversion (IC ~ 0.05), WL = 40 um^2 for offset ----
+* ---- input pair: 0.25 uA a side, two units of 2.4/12 a side (common centroid) ----
+* W/L = 0.4: gm/Id 19 (tt), 22 (sf_cold); Vgs1 0.69 V puts the tail at 0.44 V (tt),
+* 0.43 V (sf_cold). Offset share 34 % (0.67 mV).
 * M1 (inn) on the mirror's diode side, M2 (inp) on the output side: out follows inp.
-* Offset share (hand estimate from the operating point's gm, one Pelgrom coefficient fitted
-* to opamp_offset's sigma of 2.13 mV): pair 33 %, mirror 59 %, buffer sinks 7 % of the variance.
-XM1   d1  inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2
-XM2   o1  inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2
+XM1a  d1   inn tail vss sky130_fd_pr__nfet_01v8 w=2.4 l=12
+XM1b  d1   inn tail vss sky130_fd_pr__nfet_01v8 w=2.4 l=12
+XM2a  o1   inp tail vss sky130_fd_pr__nfet_01v8 w=2.4 l=12
+XM2b  o1   inp tail vss sky130_fd_pr__nfet_01v8 w=2.4 l=12
 
-* ---- PMOS mirror: 0.5 uA each (I1 + I9), W/L = 16/2.5 (WL = 40 um^2), gm/Id ~ 17: ----
-* ---- gm3 = 8.8 uS against gm1 = 6.6 uS, the largest offset share (59 %)          ----
-XM3   d1  d1  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
-XM4   o1  d1  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
+* ---- PMOS mirror: 0.25 uA a side, two units of 16/2.5 a side (interdigitated) ----
+* gm/Id 17.5 (tt), Vsg 0.94 V (tt), 1.11 V (sf_cold); WL = 80 um^2 a side.
+* Offset share 54 % (0.84 mV).
+XM3a  d1   d1  vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
+XM3b  d1   d1  vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
+XM4a  o1   d1  vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
+XM4b  o1   d1  vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
 
-* ---- current buffers: common-gate M9, gate on the unit diode (~0.75 V), 0.25 uA each ----
-* W/L = 16/1: deep weak inversion, the lowest Vgs9, so s9 stays above M10's saturation.
-XM9   o1  ib  s9  vss sky130_fd_pr__nfet_01v8 w=16 l=1
-* M10a/M10b: one unit each (gm 2.3 uS at gm/Id 9): 7 % of the offset variance
-XM10a s9  ib  vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
-XM9b  d1  ib  s9b vss sky130_fd_pr__nfet_01v8 w=16 l=1
-XM10b s9b ib  vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+* ---- current buffers: common-gate M9, gate on the unit diode, 0.25 uA each ----
+* W/L = 16/1: deep weak inversion (gm/Id 25.5, gm9 6.5 uS at tt), the lowest Vgs9, so s9
+* (0.31 V tt, 0.25 V sf_cold) stays above the sink stack's saturation. Offset share 0 %.
+XM9   o1   ib  s9   vss sky130_fd_pr__nfet_01v8 w=16 l=1
+XM9b  d1   ib  s9b  vss sky130_fd_pr__nfet_01v8 w=16 l=1
+* sinks: one unit stack each. Offset share 7 % (0.30 mV).
+XM10a1 s9  ib  m10a vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM10a2 m10a ib vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM10b1 s9b ib  m10b vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM10b2 m10b ib vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
 
-* ---- Cc = 1 pF: cap_mim_m3_1, 22.2 x 22.2 um (2 fF/um^2 * 22.35^2 = 1.0 pF) ----
-* top plate to s9, bottom plate (metal3) on the low-impedance out
-XCc   s9  out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* ---- PMOS sources of the buffers' current: 0.25 uA into o1 and d1 ----
+* two 4/20 in series (WL = 160 um^2); vdd - o1 = 0.94 V (tt), 1.11 V (sf_cold) across them.
+* Offset share 5 % (0.25 mV).
+XMp1  o1   pb  mp   vdd sky130_fd_pr__pfet_01v8 w=4 l=20
+XMp2  mp   pb  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20
+XMpb1 d1   pb  mpb  vdd sky130_fd_pr__pfet_01v8 w=4 l=20
+XMpb2 mpb  pb  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20
+* their diode, fed by one NMOS unit stack (0.25 uA). W = 4 rather than 2 keeps pb at
+* 0.29 V at sf_cold (0.21 V with W = 2), above the NMOS stack's saturation.
+XMn1  pb   ib  mn   vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XMn2  mn   ib  vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XMq1  pb   pb  mq   vdd sky130_fd_pr__pfet_01v8 w=4 l=20
+XMq2  mq   pb  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20
 
-* ---- C1 = 0.6 pF at o1 (to vdd, like Cgs6): cap_mim_m3_1 17.2 x 17.2 um, bottom plate on vdd ----
-XC1   o1  vdd sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* ---- Cc = 1.11 pF: cap_mim_m3_1, 23.6 x 23.6 um; top plate to s9, bottom plate on out ----
+* (23 x 23 um: pm 2.7 deg lower at sf_cold, ugf 4 % higher)
+XCc   s9   out sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 
-* ---- second stage: M6 = the mirror device at the mirror's current (Vsg6 = Vsg3) ----
-XM6   out o1  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
-XM7a  out ib  vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
-XM7b  out ib  vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+* ---- second stage: M6 = four mirror units at 0.5 uA, the mirror's current density ----
+* swing to 1.60 V at ff_hot_low (gain >= 66 dB), 1.61 V at sf_cold.
+XM6a  out  o1  vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
+XM6b  out  o1  vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
+XM6c  out  o1  vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
+XM6d  out  o1  vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=2.5
+XM7a1 out  ib  m7a  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM7a2 m7a  ib  vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM7b1 out  ib  m7b  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
+XM7b2 m7b  ib  vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
 .ends opamp

@@ -18,3 +18,19 @@ Tried (scratch decks, tt, CL = 0.45 pF):
 Fix: C1 = 0.6 pF MIM from o1 to vdd (the role of Table II's long L6). opamp_ac then gave
 pm 70.2 deg, ugf 1.32 MHz, gain 91.8 dB at tt; 61.9 deg, 80.5 dB at ss_cold; 76.3 deg at
 ff_hot; opamp_offset 6.66 mV at tt.
+
+## Second sizing: peaking from the pair's tail capacitance
+
+Seen: with the mirror at 0.25 uA a side (buffers fed by PMOS sources), a pair of two
+2.8/14 a side gave pm 62.6 deg at sf_cold and 1.0 dB of follower peaking at ff_hot_low;
+a larger Cc (1.2 pF) gave pm 82.6 deg and still 0.66 dB of peaking at tt. The loop gain
+flattened above 1 MHz (the buffer's zero gm9/Cc, 7 Mrad/s, below p3 = gm6/C1, 19 Mrad/s)
+while its phase kept falling: a gain margin of only 7 dB.
+
+Cause: the pair's tail capacitance. With inp held and inn driven, at high frequency the tail
+stops following and the pair's whole signal goes through the mirror's slow pole (gm3/C(d1)).
+An explicit 0.2 pF on the tail of a pair without peaking gave 0.6..0.9 dB.
+
+Fix: the pair's area held at 58 um^2 a side (two 2.4/12); Cc 1.11 pF. opamp_ac: no peaking at
+any of the five corners nor at fs (1.7 V, -40 C); pm 72.9 deg (sf_cold) .. 85.7 deg
+(ss_cold), 74.6 deg at fs.
