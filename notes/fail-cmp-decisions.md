@@ -23,3 +23,9 @@
 6. Loads starved at ss_cold. At 0.5 uA a side the PMOS triode loads (0.5/20) could not carry
    the pair's current at ss_cold (|Vt| ~ 1.2 V at 1.7 V): both preamp outputs sat at the tail
    (0.1 V). Fix: res_xhigh_po loads of 0.8 MOhm, whose drop does not hang on the PMOS |Vt|.
+7. Loads lost their temperature coefficient. The res_xhigh_po loads of cause 6 are a
+   behavioural body in ngspice: the kit's coefficient (+18 % at -40 C, -17 % at 105 C) is
+   dropped, and LVS of the drawn core refuses a behavioural element that would restore it.
+   Fix: res_high_po loads (8 x 100 um a side), the bias resistor's kind, so the gain is a
+   ratio of like resistors: 7.01..7.39 over the five corners. Its noise, offset and
+   settling are in the note on noise and offset after the move to res_high_po loads.
