@@ -16,22 +16,22 @@
 * offset under 0.02 mV at every corner); the pair at W/L = 0.4 lowers the tail.
 * Operating point (opamp_ol): o1 - tail = 0.42 V tt, 0.23 V ss_cold, 0.16 V sf_cold.
 *
-* Compensation (the paper's Section III): wu = gm1/Cc with gm1 = 4.9 uS (tt), Cc = 1.11 pF;
-* p3 = gm6/C1 with C1 = M6's own gate (Cgg6 0.51 pF at tt, gm6 9.1 uS), so no explicit C1.
+* Compensation (the paper's Section III): wu = gm1/Cc with gm1 = 4.9 uS (tt, ib 0.259 uA), Cc = 1.11 pF;
+* p3 = gm6/C1 with C1 = M6's own gate (Cgg6 0.51 pF at tt, gm6 9.1 uS, ib 0.259 uA), so no explicit C1.
 * What limits the phase margin is that pole, the mirror's pole gm3/C(d1) (both set by the
 * mirror's current density, the headroom's lever) and the pair's tail capacitance, which
 * at high frequency turns the pair's whole signal into the mirror's path: the pair's area
 * is held at 58 um^2 a side (2 x 2.8/14 a side: pm 69.4 deg at sf_cold, 0.47 dB of
 * peaking at ff_hot_low).
-* opamp_ac: pm 72.9 deg (sf_cold) .. 85.7 deg (ss_cold), 74.6 deg at fs, 1.7 V, -40 C; ugf
-* 0.65 MHz (ss_cold) .. 1.03 MHz (ff_hot); no peaking; gain >= 92.8 dB. With drawn junction
+* opamp_ac (schematic, ib 0.244 uA at tt): pm 69.6 deg (sf_cold) .. 83.6 deg (ss_cold); ugf
+* 0.63 MHz (ss_cold) .. 1.00 MHz (ff_hot); no peaking; gain >= 92.9 dB. With drawn junction
 * areas (W x 0.29 um) on every device, pm falls by about 1.2 deg.
 *
 * Current (op-amp pin, out at vcm): tail 0.5 + buffers 2 x 0.25 + second stage 0.5 + the
-* sources' diode branch 0.25 = 1.80 uA at tt, 2.48 uA at ff_hot (budget 4 uA).
+* sources' diode branch 0.25, at ib = 0.25 uA; opamp_ol: 1.70 uA at tt, 2.34 uA at ff_hot (budget 4 uA).
 *
-* Offset: opamp_offset, 100 seeds at tt: mean -0.13 mV, sigma 1.10 mV, |mean| + 3 sigma
-* 3.41 mV (sigma 1.10 mV at ss_cold, 1.13 mV at sf_cold). Group shares below: dVos/dVgs
+* Offset: opamp_offset, 100 seeds at tt: sigma 1.09 mV, |mean| + 3 sigma 3.39 mV (ib 0.244 uA;
+* at ib 0.259 uA: 3.41 mV at tt, sigma 1.10 mV at ss_cold, 1.13 mV at sf_cold). Group shares below: dVos/dVgs
 * of each device from an operating-point run at tt, times the kit's sigma(Vt) for its W
 * and L (nfet 3.36 mV*um, pfet 5.86 mV*um, over sqrt(WL)); they add up to 1.14 mV.
 *
