@@ -1,6 +1,7 @@
 # Rapdual: an 8-bit dual-slope housekeeping ADC on SKY130.
 #   make convert VIN=0.75   one conversion at tt, transistors + logic in d_cosim; prints code and N2
-#   make test               the project's sign-off (CI's command)
+#   make test               the project's sign-off, drawn core and converter (CI's command)
+#   make layout             the drawn core, build/core.gds, from layout/core.tcl
 #   make logic              the conversion control's SystemVerilog bench alone
 
 VIN     ?= 0.75
@@ -16,9 +17,9 @@ build/rapdual_cosim: rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
 
-convert: build/rapdual_cosim
+convert: build/rapdual_cosim build/core.gds
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(VIN) | tee build/convert.log
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(VIN) --samples 0 | tee build/convert.log
 	@line=$$(grep "^convert tt vin=" build/convert.log | head -1); \
 	code=$$(echo "$$line" | grep -o ' code=[0-9]*' | cut -d= -f2); \
 	n2=$$(echo "$$line" | grep -o ' n2=[0-9]*' | cut -d= -f2); \
@@ -28,9 +29,11 @@ convert: build/rapdual_cosim
 logic:
 	sh tb/run_logic.sh
 
-test: build/rapdual_cosim
+# Both sign-offs run even when the first fails; make fails if either does. The drawn core
+# (signoff/core.toml) first, then the converter with that core extracted (signoff/rapdual.toml).
+test: build/rapdual_cosim build/core.gds
 	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'; echo
-	$(SIGNOFF) run $(CONFIG)
+	@rc=0; $(SIGNOFF) run signoff/core.toml || rc=1; $(SIGNOFF) run $(CONFIG) || rc=1; exit $$rc
 
 clean:
 	rm -rf build
@@ -42,3 +45,8 @@ layout: build/core.gds
 build/core.gds: layout/core.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/lay_core.log 2>&1 || { tail -20 build/lay_core.log; exit 1; }
+
+# The layout's picture for the datasheet, from the GDS (KLayout in batch).
+PYTHON_EXE ?= python3
+doc/core-layout.png: build/core.gds layout/core_png.py
+	$(PYTHON_EXE) layout/core_png.py build/core.gds $@

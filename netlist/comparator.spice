@@ -29,7 +29,10 @@
 * estimate from a tt transient: Ms0 peaks at 300 uA, gm 0.9 mS a side, d1 falls 0.6 V in
 * ~0.15 ns): 4kT/gm over 1/(2*T_int), T_int 0.1..0.2 ns, gives 0.3..0.45 mV for the pair at
 * the latch input, 40..62 uV at the input. Total ~160 uV at tt, ~185 uV at ff_hot (budget
-* 0.2 mV). The loads' thermal noise is in the .noise run: res_high_po is a plain resistor in
+* 0.2 mV). Those preamp figures are for 48 fF of Cx. With the MIM at 3.6 um, cmp_tran's
+* .noise gives, drawn and extracted (the wiring included): 138 uV tt, 119 ss_cold, 130
+* sf_cold, 160 ff_hot, 160 ff_hot_low; the schematic alone, without the wiring: 175 tt,
+* 206 ff_hot. The loads' thermal noise is in the .noise run: res_high_po is a plain resistor in
 * the kit's model (100 kOhm gave 40.8 nV/rtHz, 4kTR).
 *
 * Offset, input-referred sigma (the kit's mismatch a unit, times the offset that a run with one
@@ -77,13 +80,17 @@ XRb6  rb5  rb6  vss sky130_fd_pr__res_high_po_0p35 l=100
 XRb7  rb6  rb7  vss sky130_fd_pr__res_high_po_0p35 l=100
 XRb8  rb7  xb   vss sky130_fd_pr__res_high_po_0p35 l=100
 
-* ---- Cx: ~48 fF a side (cap_mim_m3_1 4.74 x 4.74 um, top plate on the preamp output,    ----
-* ---- bottom plate on vss; drawn over the loads). With the gates it loads, the output    ----
-* ---- pole is at 2.65 MHz at tt (tau 60 ns; 73 ns ss_cold): the noise above; with no Cx  ----
-* ---- it was 270 uV at 17 ns. 60 fF (tau 73 ns) left only 31 % of the settled +-1 mV     ----
-* ---- signal at ss_cold after a 1.52 V decision; 48 fF leaves 72 %.                      ----
-XCa   xa vss sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-XCb   xb vss sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+* ---- Cx: 48 fF a side in all, of which the MIM is 26 fF (cap_mim_m3_1 3.6 x 3.6 um, top  ----
+* ---- plate on the preamp output, bottom plate on vss; drawn over the loads) and the drawn ----
+* ---- wiring of xa, xb 22.4 fF each (extraction of the core). With the gates it loads,    ----
+* ---- the output pole is at 2.65 MHz at tt (tau 60 ns; 73 ns ss_cold): the noise above;  ----
+* ---- with no Cx it was 270 uV at 17 ns. 60 fF (tau 73 ns) left only 31 % of the settled ----
+* ---- +-1 mV signal at ss_cold after a 1.52 V decision; 48 fF leaves 72 %. A 4.74 um MIM  ----
+* ---- plus the wiring (70 fF) decided 3 of 12 wrong at ss_cold, extracted (note           ----
+* ---- "Comparator: slow preamp recovery with its drawn wiring"). The schematic alone, with ----
+* ---- 26 fF, is faster and noisier than the drawn comparator.                             ----
+XCa   xa vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCb   xb vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 * Every logic and switch PMOS below has L >= 0.35: at ff and 105 C, pfet_01v8 0.84/0.15 leaks
 * 66 nA when off (0.42/0.15: 7.4 nA), 0.84/0.35 0.65 pA; at L = 0.15 the gates' leakage was

@@ -89,23 +89,36 @@ From `.ci/run` (which runs `make test`, that is `signoff run signoff/rapdual.tom
 
 Two commands do all the set-up and use on a fresh machine with the tools below:
 
-    make convert VIN=0.75     # one conversion at tt: transistors + logic in d_cosim; prints code and N2
+    make convert VIN=0.75     # one conversion at tt: extracted core + logic in d_cosim; prints code and N2
     make test                 # the project's tests and sign-off (CI runs this through .ci/run)
 
+Both build what they need first: the conversion control for d_cosim, and the drawn core
+(`build/core.gds`, from `layout/core.tcl` by Magic). `make test` runs two sign-offs, the drawn
+core alone (`signoff/core.toml`: DRC, LVS, extraction, its supply row, the planted layout
+fault) and the converter with that core extracted (`signoff/rapdual.toml`). `make
+doc/core-layout.png` redraws the layout picture (KLayout's Python module, `$PYTHON_EXE`).
+
 Tools the project needs: ngspice (with XSPICE `d_cosim` and Icarus Verilog's `ivlng.so`),
-Icarus Verilog, GNU make, the SKY130A kit under `$PDK_ROOT`, and **`signoff`**, the sign-off
-command that judges the project (`signoff run signoff/rapdual.toml`). Its last line is the
-verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
-failed is on the pending list, `signoff/pending`, which CI prints.
+Icarus Verilog, Magic with the kit's set-up, GNU make, the SKY130A kit under `$PDK_ROOT`, and
+**`signoff`**, the sign-off command that judges the project (`signoff run signoff/core.toml`,
+`signoff run signoff/rapdual.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
+is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
+`signoff/pending`, which CI prints.
+
+Crossings (corners that the specification's ranges allow and the lock leaves out) are run by
+hand, outside CI: `signoff sim signoff/crossings.toml BENCH --corner NAME` (note
+"Crossings: the corners the lock leaves out").
 
 ## Layout of the project
 
 | path | what |
 |---|---|
 | `netlist/` | one subcircuit a file: `bias`, `opamp`, `comparator`, `inmux`, `rstsw`, `rint`, `cint`; parents `core`, `rapdual` |
+| `layout/` | `core.tcl`, the Magic script that draws `core` from the kit's device generators; `core_png.py`, which makes `doc/core-layout.png` |
 | `rtl/` | `rapdual_ctrl.sv` (the conversion control), `rapdual_cosim.sv` (its one-vector wrapper for d_cosim) |
 | `tb/` | the logic's bench (behavioural integrator and comparator) |
-| `benches/` | ngspice decks, one per bench of `signoff/rapdual.toml` |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list |
+| `benches/` | ngspice decks, one per bench of `signoff/rapdual.toml` and `signoff/core.toml` |
+| `signoff/` | the sign-off configurations (`rapdual.toml`, `core.toml`; `crossings.toml`, run by hand), the locked limits, the pending list |
+| `tests/faults/` | planted faults, patches that the sign-off applies to a copy |
 | `notes/` | design notes per block, design failures (cause and fix), the review table |
-| `doc/` | design review cases |
+| `doc/` | design review cases, the core's layout picture |

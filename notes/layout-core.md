@@ -1,8 +1,9 @@
-# Layout of core: first cut (bias drawn)
+# Layout of core: first cut (bias, op-amp, comparator drawn)
 
 `layout/core.tcl` draws `core` in Magic from the kit's device generators and writes
-`build/core.gds` (`make layout`). It holds the bias and the op-amp; the comparator section is
-empty and commented, with its room kept in `core`.
+`build/core.gds` (`make layout`). It holds the bias, the op-amp and the comparator; the whole
+core is DRC clean and matches `netlist/core.spice` in a scratch check (below).
+`make doc/core-layout.png` draws the picture (`layout/core_png.py`, KLayout in batch).
 
 ## Organisation
 - Helpers: `rect`, `via1` (0.26 um cut, 0.36 um metal1/metal2 pads), `vwire`/`hwire`, `pin`
@@ -12,8 +13,16 @@ empty and commented, with its room kept in `core`.
 - More helpers for the op-amp: `via2`, `via3` (0.5 um pads), `lbl` (a net name that is no
   port), `gbar` (a gate bar at the gate-contact level), `riser` (a drain strip up into its
   gate bar: a diode), `dtie` (a dummy's gate to its source strip), `sl`/`sr` (strip centres).
-- Cells: `bias_rstring` (the resistor and its end straps), `bias`, `opamp`, `core` (places
-  `bias` at the origin and `opamp` right of it, straps them and labels the ports).
+- For the comparator: `rbx`/`rpair`/`rjump` (load bar centres, metal1 straps between
+  neighbours, metal2 jumps), `nunit`/`punit` (a unit by its diffusion edge on the row),
+  `nto`/`pto` (a strip run to a track level with via1), `nup`/`pdn`/`gcol` (gate stubs up,
+  down, a straight NMOS-to-PMOS gate column), `nbar`/`pbar` (gate bars), `trk` (a metal2
+  track), `m3v` (a metal3 vertical with via2 at given levels), `ax` (x mirrored about the
+  latch's axis).
+- Cells: `bias_rstring` (the resistor and its end straps), `bias`, `opamp`, `cmp_rload` and
+  `cmp_pair` (the comparator's loads and input pair, each drawn upright and placed turned),
+  `comparator` (drawn in core's coordinates, placed at the origin), `core` (places `bias` at
+  the origin, `opamp` right of it and `comparator`, straps them and labels the ports).
 - Wiring: metal1 vertical (device strips, trunks between the rows), metal2 horizontal (a
   track per net across a row, via1 only on the strips of that net). Ring tops and bottoms
   are local interconnect only, so trunks cross them on metal1.
@@ -102,14 +111,19 @@ Floorplan: three bands in one column, a metal1 trunk channel (x 0 .. 4) left of 
   middle nodes.
 
 ## Core
-`opamp` at x = 78 right of the bias (core 170.2 x 62.1 um, core.area_um2 = 10564 so far).
+`opamp` at x = 78 right of the bias (core 170.2 x 62.1 um, core.area_um2 = 10564 before the
+comparator; 170.2 x 81.9 um, 13942 with it).
 Straps: ib_op to the op-amp's ib on metal3 (via2 on the pad, up out of the bias, along
 y = 24, down the gap at x = 76.2); vss on metal2 from the bias's NMOS ring (right side) at
 y = 6.9; vdd: the bias's vdd track on metal2 to x = 77, metal1 up to y = 46.0, metal2 in.
 Ports labelled in core: vdd vss (the bias's places), vcm vg out (the op-amp's inp, inn, out
-pins), ib_cmp (the bias's pad). The comparator's room: above the bias, x 0 .. 75, y 25 .. 65
-(core grows to about 67 um tall), next to the op-amp's out and inp pins; ib_cmp can leave
-its pad upwards on metal2 (x = 38.45), crossing the metal3 ib strap.
+pins), clk and cmp (the comparator's clk gate column and out vertical); ib_cmp is an inner
+net. Comparator straps in core: ib_cmp up from its pad on metal2 (x = 38.45, crossing the
+metal3 ib strap) to y = 24.8 and left to the comparator's ib (metal3, x = 21.5); the
+comparator's inp to the op-amp's out pin (metal2, y = 36.7) and its inn to vcm (metal2,
+y = 28.875); its edge trunks (metal3, vdd at x = 0, vss at x = 0.8) down to the bias's PMOS
+ring (its vdd track, y = 17.95) and NMOS ring (left side, y = 12.5): the comparator's
+supplies are joined to the bias's on metal, not only through the substrate.
 
 ## Op-amp generator calls (parameters that mattered)
 - All MOS `nf 1 guard 0 topc 1 botc 0`: `nfet_01v8 w 1.1 l 20` (stack units), `w 2.4 l 12`
@@ -178,8 +192,151 @@ its pad upwards on metal2 (x = 38.45), crossing the metal3 ib strap.
   channel: about 80 and 60 um of metal2 there), e.g. the mirror beside the source stacks
   with M6 at the channel end.
 
+## Comparator (cell `comparator`, drawn in core's coordinates, 138.1 x 55.2 um bounding box,
+comparator.area_um2 = 7617 as cut; in core it adds 20 um of height)
+Floorplan (x, y in core). Everything that carries the decision is a mirror image about one
+vertical axis, x = 34.0:
+- Input pair (cell `cmp_pair`, drawn upright like the op-amp's pair and placed turned by 90
+  degrees; ring x 11.8 .. 57.1, y 25.8 .. 40.2): 20/2 units at 3 um pitch, rows D M1a M2a D
+  and D M2b M1b D (each side on a diagonal, dummies on vss). Row tracks: bottom row tail -6,
+  vss -2, xb +2, xa +6; top row xb -6, xa -2, vss +2, tail +6 (um about the gate centre), so
+  that xa's and xb's trunks are equally long (13.8 um) and mirror images about the axis;
+  trunks xb, tail, xa along its top (y 41.4, 42.1, 42.8); inp and inn trunks inside the ring
+  run out of its right end (y 38.5, 39.2) as the pins, 20 um left of the op-amp's pins.
+- Latch block above it, one substrate ring (x 1.8 .. 60.7, y 43.8 .. 53.6) and one n-well
+  (x 22.0 .. 60.7, y 55.95 .. 61.15). NMOS diffusion tops aligned (y 52.2, gate contacts on
+  top), PMOS bottoms aligned (y 56.95, gate contacts at the bottom): a gate shared by an NMOS
+  and the PMOS above it is one straight metal1 column across the channel.
+  - Left: tail and ib units Mt1 Mt2 Mib Mt3 (1/4, 5 um pitch, no dummies), gates on one bar,
+    Mib's drain up into it.
+  - StrongARM as two mirror halves, unit k of a half at 34.0 -+ 1.7 k, Ms0 on the axis:
+    NMOS k 1 Ms1b/Ms2b, 2 Ms1a/Ms2a, 3 Ms3b/Ms4b, 4 Ms3a/Ms4a, 5 dummy; PMOS above them
+    k 1 Mr1/Mr2, 2 Mr3/Mr4, 3 Ms5b/Ms6b, 4 Ms5a/Ms6a, 5 dummy; Ia/Ib at 34.0 -+ 10.4.
+    Side 1 (d1, o1, gate xb on Ms1, the o2 columns of Ms3/Ms5) left, side 2 right. Each
+    pair's two units sit side by side with opposite orientation (Ms1b drain outer, Ms1a
+    drain inner), so each side has one unit of each orientation.
+  - Right of Ib: the logic as seven CMOS columns at 1.9 um pitch: Mci, Na1, Na2, Nb1, Nb2,
+    Bo1, Bo2 (NOR PMOS in series over na, nb).
+- Loads (cell `cmp_rload`, upright and placed turned; x 32.1 .. 137.9, y 63.6 .. 79.8, over
+  the op-amp's top right): 18 bars of res_high_po_0p35 l = 100 at 0.83 um pitch in one
+  substrate ring, bars 0 and 17 dummies (both ends on the ring), bars 1 .. 16 in the order
+  A B B A A B B A A B B A A B B A (A = Ra): both loads' centroids in the middle and the same
+  neighbours. Straps: neighbours on metal1, pairs with two bars between on metal2 (B's jumps
+  at the bottom ends, A's at the top, so they never cross). vdd enters bars 1 and 2, xa
+  leaves bar 16 and xb bar 15 at the same end, on the axis (x 34.6, 33.4).
+- Ca (x 40.0) and Cb (x 28.0, placed mirrored, `getcell ... h`) over the loads' left end,
+  y 70: bottom plates joined across the axis on metal3 and tied to the loads' ring; top
+  plates down on metal4 to via3 on the tops of the xa, xb verticals.
+- Levels (metal2): below the NMOS row t1 vss, t2 s, t3 d (d1 left, d2 right), t4 o, t5
+  o1b/o2b, t6 o1b on to the logic; channel c1 clkb, c2 o1 across to side 2's columns, c4 o2
+  across to side 1's, c5 clkb (c1 and c5 alike about the axis, so o1 and o2 have the same
+  neighbours); above the PMOS row p1 vdd, p2 o, p3 d and the logic outputs. Metal3 verticals
+  join the levels (d and o of each half, the logic outputs, xa/xb at 34.0 -+ 2.55 from the
+  pair's trunks up through Ms2's/Ms1's gate bar to the loads). clkb: from the clock
+  inverter's vertical up to metal4 at y 61.2 (a line symmetric about the axis, x 18 .. 50),
+  down the axis on metal3 to c5.
+- Left edge: vdd (metal3, x 0) up to p1, on to the loads' vdd on metal3 at x 20; vss
+  (metal3, x 0.8) up to the loads' ring, tapping the pair's ring, the latch ring and the
+  MIMs' plates. Inner nets labelled with the schematic's names in the comparator cell
+  (labels inside `cmp_rload` did not name nets, trap 10).
+
+## Comparator generator calls
+- `nfet_01v8 w 20 l 2` (pair), `w 1 l 4` (tail, ib), `w 2 l 0.3` (Ms0), `w 4 l 0.5` (Ms1,
+  Ms2), `w 2 l 0.5` (Ms3, Ms4, latch dummies), `w 0.42 l 0.15` (logic), all `nf 1 guard 0
+  topc 1 botc 0`; `pfet_01v8 w 1 l 0.5`, `w 0.42 l 0.35`, `w 0.84 l 0.35`, all `topc 0 botc 1`
+  (gate contact at the bottom). Gate contact metal1 for L < 0.5 is 0.29 .. 0.31 um wide
+  (L/2 - 0.02 holds only from L = 0.5 up).
+- `res_high_po_0p35 w 0.35 l 100 nx 18 guard 1 viagb 100 viagt 100` (mcon on the two end
+  sides do not meet); the generator has no dummy option for this resistor. End pads: metal1
+  0.25 um wide at |y| 49.945 .. 52.05 about the cell.
+- `cap_mim_m3_1 w 4.74 l 4.74` (first cut; now 3.6, below): capm x -3.1 .. 1.64, metal3 -+3.3 x -+2.57, top-plate metal4
+  x -2.905 .. 1.445; orientation `h` mirrors it.
+
+## Comparator traps met and fixes
+10. Labels placed inside a child cell (`cmp_rload`'s ra1 .. rb7) did not name the nets of
+    the flattened extraction (net_... names). Fix: the labels in the comparator cell.
+11. Gate-input tracks were drawn from the source net's vertical rightwards only; o2's
+    columns (left of its vertical) and qb's were left open (LVS: two isolated gate nets).
+    Fix: each track spans all of its vias.
+12. Interleaved StrongARM (Ms1/Ms2 and Ms3/Ms4 as D A B B A D rows, one track per net): LVS
+    matched, but d1 and d2, o1 and o2 got tracks of different lengths and neighbours:
+    o1-clkb 1.36 / o2-clkb 0.66 fF, o1-d2 1.28 / o2-d1 0.67, d1-vss 2.95 / d2-vss 1.96,
+    xb-clkb 0.65 / xa-clkb 0.28. cmp_tran with the extracted comparator decided +1 mV as 0
+    twice at tt and at ss_cold (4 errors, no delay). The same tt deck with every capacitor
+    averaged with its mirror (xa-xb, d1-d2, o1-o2 swapped) made no error. Cause: at the
+    decision a few tenths of a fF of unequal coupling to clkb, d or o outweighs 1 mV at the
+    input (about 7 mV at xa/xb). Fix: the mirror halves above; afterwards the matched pairs'
+    couplings differ by 0.15 fF at most (o1, o2 12.1 / 12.1 fF; d1, d2 7.8 / 7.8; xa, xb
+    22.4 / 22.4), and tt made no error.
+13. xa and xb wiring: the first floorplan (pair right of the room, loads' exits at the left
+    end of core, MIMs left of the pair on 25 .. 34 um of metal4, full-length pair trunks)
+    gave xa 31.4, xb 33.6 fF. Moving the pair under the latch's axis, the loads' exits over
+    it, the MIMs beside the exits and the drain tracks to the middle of the pair: 22.4 fF
+    each: to vss 9.8, tail 4.7, inp/inn 3.0, d 0.6. By the geometry (not split by a run):
+    the pair's 20 um drain strips 0.48 um from the dummies' and the tail strips, the trunks
+    and verticals, and inside each MIM the metal4-over-metal3 count of trap 9 (18.9 um^2 of
+    top plate, about 1.6 fF).
+14. Two via2 pads 0.6 um apart on a 0.3 um metal3 wire leave a 0.1 um notch (met3.2); the
+    xa stub between two pads likewise. Fix: those wires 0.5 um wide.
+15. capm.11: a via2 pad on the MIMs' bottom-plate join, partly outside the join, counts as
+    unrelated metal3 within 1.34 um of Cb's capm. Fix: the via2 wholly inside the join.
+
+## Comparator and core results (scratch configurations under /tmp, not committed)
+- `signoff run /tmp/lay3/comparator.toml --only drc,lvs,pex --out build/lay3_cmp` (the
+  comparator's tree cut from build/core.gds): drc no violation (KLayout deck and Magic
+  drc(full)); lvs 61 devices and 7 ports match (the two dummy bars dropped as shorted);
+  pex 208.5 fF.
+- `signoff run /tmp/lay3/core.toml --only drc,lvs,pex --out build/lay3_core` (build/core.gds
+  against netlist/core.spice with bias, opamp and comparator): drc no violation; lvs 118
+  devices and 7 ports match; pex 935.1 fF; core.area_um2 = 13942.
+- Wiring capacitance by net in core (fF, each capacitor counted at both ends), comparator's
+  nets: tail 29.7, xa 22.4, xb 22.4, ib_cmp 14.3, o1 12.1, o2 12.1, clkb 10.8, o1b 9.1,
+  d1 7.8, d2 7.8, s 6.8, q 5.7, o2b 5.2, qb 4.6, ob 4.0, cmp 2.5, nb 1.6, na 1.5, clk 1.0,
+  the loads' inner nodes 1.2 .. 2.1 each; out (the op-amp's out and the comparator's inp)
+  114.8 (98.6 with the op-amp alone), vcm 38.3 (21.4).
+- Benches on the extracted core (a copy of signoff/rapdual.toml with a `core` [[cell]],
+  layout build/core.gds, parasitics "c"; `signoff sim /tmp/lay3/rapdual_core.toml BENCH
+  --corner C`):
+
+  | bench, corner | extracted core | schematic |
+  |---|---|---|
+  | opamp_ac tt: gain_db, pm_deg | 98.52, 76.5 | 98.5, 80.5 |
+  | opamp_ac sf_cold: gain_db, pm_deg | 92.88, 66.4 | 92.9, 69.6 |
+  | bias_startup tt: iref_ratio (1 us and 1 ms ramps) | 1, 1 | 1 |
+
+  The op-amp alone extracted gave 76.9 / 66.8 deg; the comparator's input and strap on out
+  take 0.4 deg more.
+- cmp_tran on the extracted comparator (a copy with a `comparator` [[cell]], layout cut from
+  build/core.gds), against the schematic runs:
+
+  | corner | errors | delay ns | supply uA | preamp noise uV |
+  |---|---|---|---|---|
+  | tt | 0 (sch 0) | 4.42 (2.13) | 1.023 (0.896) | 125.7 (152.3) |
+  | ss_cold | 3, delay not measured (0) | - (3.29) | 0.784 (0.671) | 108.4 (129.4) |
+  | sf_cold | 0 (0) | 4.35 (3.08) | 0.945 (0.834) | 118.4 (144.3) |
+  | ff_hot | 0 (0) | 2.79 (1.61) | 1.334 (1.205) | 145.8 (179.2) |
+  | ff_hot_low | 0 (0) | 3.41 (1.97) | 1.272 (1.158) | 146.4 (180.0) |
+
+  At ss_cold the two decisions that follow the saturating inputs fail (+1 mV after 1.05 V,
+  -1 mV after 1.52 V): xa and xb carry 22.4 fF of wiring on top of Cx = 48 fF, so the preamp
+  recovers more slowly, the case the netlist's Cx was sized against (48 fF kept 72 % of the
+  signal, 60 fF 31 %). The ss_cold deck re-run with the extracted netlist's MIMs at
+  3.6 x 3.6 um (about Cx less the wiring): no error, 4.89 ns, 118.7 uV; at 4.2 x 4.2 um:
+  1 error. Not changed here (a netlist matter). The supply rises about 0.12 uA, about what
+  the latch's and the logic's extra 70 fF of wiring take at 1.7 V and 1 MHz.
+
+## Cx resized to the drawn wiring (lead, after the first comparator cut)
+The comparator's Cx MIMs are now 3.6 x 3.6 um (netlist and script), so MIM plus the drawn
+wiring of xa and xb is again about 48 fF (note "Comparator: slow preamp recovery with its drawn
+wiring"). The caps' centres moved 0.57 um in and down so that the edges the straps meet stay
+where they were (a first try moved them out, and the plates came off their straps: LVS open,
+capm.2b_a and capm.11 errors). Then `signoff run signoff/core.toml --only drc,lvs,pex`: drc and
+lvs pass, core.area_um2 = 13942. cmp_tran on the comparator cut from the new core: 0 errors at
+tt, ss_cold, ff_hot, sf_cold and ff_hot_low, delay 2.77 .. 4.88 ns, supply 0.79 .. 1.33 uA.
+
 ## Not done yet
-- The comparator cell; `core`'s clk and cmp ports come with it. Until then `core` cannot
-  match the project's `core` schematic (the scratch check uses bias + op-amp).
-- Area: right of the NMOS ring, below Cc, about 33 x 11 um, and between the rings and Cc,
-  about 5 x 35 um, are empty.
+- Ms0's drain is its left strip: the one piece on the axis that is not mirrored.
+- clk and cmp are labelled inside the block (the Mci gate column, the out vertical), not at
+  an edge.
+- Area: right of the pair (x 58 .. 76, y 25 .. 42) and left of the loads (x 0 .. 24,
+  y 62 .. 80, apart from the vdd riser) are empty; the op-amp's empty corners as before.
