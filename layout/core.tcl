@@ -1117,6 +1117,10 @@ set xibc [expr {($x1 + $x2)/2}]
 vwire m2 $xibc [expr {($y1 + $y2)/2}] 24.95
 hwire m2 24.8 $xib [expr {$xibc + 0.15}] 0.3
 lbl ib_cmp m2 30.0 24.8
+# nr, the bias resistor's top node, named in the top cell (a probe point): the start-up bench
+# forces and reads it, and an extraction that cannot take names from the schematic keeps it
+rect m2 10.0 [expr {$yNnr - 0.2}] 11.0 [expr {$yNnr + 0.2}]
+lbl xbias_nr m2 10.5 $yNnr
 # the comparator's inp to the op-amp's out, its inn to vcm (the op-amp's inp)
 hwire m2 $opy(out) [expr {$xinp - 0.15}] [expr {$xo + 0.6}]
 hwire m2 $opy(inp) $xinn [expr {$xo + 0.6}]
