@@ -2,15 +2,15 @@
 
 RC is lowest at ff_hot and ff_hot_low (374.9 us, rc_value: res and cap low, 105 C, rint's
 coefficient restored). A zero-input run-up then peaks at vcm + 128 us x 1.125 V / RC plus the
-PRE_RD residue. convert at vin = 0 (schematic, 2026-12-25): out_peak_v 1.5104 V at ff_hot and
-1.5167 V at ff_hot_low, against the own row out_peak (1.52 V); 1.2842 V at ss_cold (915 us),
-1.3674 V at tt. The ff_hot_low margin is 3.3 mV; an op-amp offset at 3 sigma (3.4 mV) moves
-the whole integrator by that much, so a 3-sigma part can cross the 1.52 V line by about 0.1 mV.
+PRE_RD residue. convert at vin = 0, core extracted (CI run of 2026-12-25, 09:59 UTC):
+out_peak_v 1.5118 V at ff_hot and 1.5157 V at ff_hot_low, against the own row out_peak
+(1.52 V); 1.2855 V is the lowest (ss_cold, 915 us). The ff_hot_low margin is 4.3 mV; an op-amp offset at 3 sigma (3.4 mV) moves
+the whole integrator by that much, which leaves about 0.9 mV.
 
 What the 1.52 V line guards: the op-amp keeps 66 dB up to swing_hi_v = 1.605 V at ff_hot_low
 (1.610 sf_cold, 1.625 ss_cold; opamp_ol), and the comparator decides right with its input at
 1.52 V and at 1.05 V (cmp_tran, all five corners and six crossings). So the real headroom at
-the zero-input peak is 88 mV at ff_hot_low, and the row keeps 85 mV of it in reserve.
+the zero-input peak is 89 mV at ff_hot_low, and the row keeps 85 mV of it in reserve.
 
 Past the swing: only inputs below zero reach it. At the overrange edge (N2 = 320, vin =
 -0.125 V) the peak is about 1.55 V at 375 us, still inside 1.605 V. The op-amp's 1.605 V is
