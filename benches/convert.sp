@@ -15,7 +15,7 @@
 * edge, the logic samples on the rising edge). rst_n rises at 2.2 us; start is high from
 * 10.2 to 11.2 us and is sampled at 11 us: the conversion runs from 11 us.
 * The integrating capacitor starts charged (out at 1.7 V, vg at vcm): the IDLE state after
-* rst_n must hold it in reset, or PRE_RD times out (a case of the plan's second review).
+* rst_n must hold it in reset, or PRE_RD times out.
 
 .param vin = 0.75
 * end of the run: 11 us + START..RUN_UP (1+2+24+73+128) + N2 (288 - 256 vin, cut 321)

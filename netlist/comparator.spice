@@ -80,7 +80,7 @@ XRb6  rb5  rb6  vss sky130_fd_pr__res_high_po_0p35 l=100
 XRb7  rb6  rb7  vss sky130_fd_pr__res_high_po_0p35 l=100
 XRb8  rb7  xb   vss sky130_fd_pr__res_high_po_0p35 l=100
 
-* ---- Cx: 48 fF a side in all, of which the MIM is 26 fF (cap_mim_m3_1 3.6 x 3.6 um, top  ----
+* ---- Cx: ~50 fF a side in all, of which the MIM is 28 fF (cap_mim_m3_1 3.6 x 3.6 um: 2 fF/um^2 * 3.75^2; top  ----
 * ---- plate on the preamp output, bottom plate on vss; drawn over the loads) and the drawn ----
 * ---- wiring of xa, xb 22.4 fF each (extraction of the core). With the gates it loads,    ----
 * ---- the output pole is at 2.65 MHz at tt (tau 60 ns; 73 ns ss_cold): the noise above;  ----
@@ -88,7 +88,7 @@ XRb8  rb7  xb   vss sky130_fd_pr__res_high_po_0p35 l=100
 * ---- +-1 mV signal at ss_cold after a 1.52 V decision; 48 fF leaves 72 %. A 4.74 um MIM  ----
 * ---- plus the wiring (70 fF) decided 3 of 12 wrong at ss_cold, extracted (note           ----
 * ---- "Comparator: slow preamp recovery with its drawn wiring"). The schematic alone, with ----
-* ---- 26 fF, is faster and noisier than the drawn comparator.                             ----
+* ---- 28 fF, is faster and noisier than the drawn comparator.                             ----
 XCa   xa vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 XCb   xb vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 

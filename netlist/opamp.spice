@@ -16,7 +16,7 @@
 * offset under 0.02 mV at every corner); the pair at W/L = 0.4 lowers the tail.
 * Operating point (opamp_ol): o1 - tail = 0.42 V tt, 0.23 V ss_cold, 0.16 V sf_cold.
 *
-* Compensation (the paper's Section III): wu = gm1/Cc with gm1 = 4.9 uS (tt, ib 0.259 uA), Cc = 1.11 pF;
+* Compensation (the paper's Section III): wu = gm1/Cc with gm1 = 4.9 uS (tt, ib 0.259 uA), Cc = 1.13 pF;
 * p3 = gm6/C1 with C1 = M6's own gate (Cgg6 0.51 pF at tt, gm6 9.1 uS, ib 0.259 uA), so no explicit C1.
 * What limits the phase margin is that pole, the mirror's pole gm3/C(d1) (both set by the
 * mirror's current density, the headroom's lever) and the pair's tail capacitance, which
@@ -91,7 +91,7 @@ XMn2  mn   ib  vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=20
 XMq1  pb   pb  mq   vdd sky130_fd_pr__pfet_01v8 w=4 l=20
 XMq2  mq   pb  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20
 
-* ---- Cc = 1.11 pF: cap_mim_m3_1, 23.6 x 23.6 um; top plate to s9, bottom plate on out ----
+* ---- Cc = 1.13 pF: cap_mim_m3_1, 23.6 x 23.6 um (2 fF/um^2 * 23.75^2); top plate to s9, bottom plate on out ----
 * (23 x 23 um: pm 2.7 deg lower at sf_cold, ugf 4 % higher)
 XCc   s9   out sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 

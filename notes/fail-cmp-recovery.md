@@ -10,8 +10,8 @@ so that 72 % of a +-1 mV signal settles at ss_cold in the 450 ns after a saturat
 drawn xa and xb add 22.4 fF each (the pair's trunks and the loads' exits), 70 fF in all: the
 preamp recovered too slowly.
 
-Fix: the MIM is 3.6 x 3.6 um (26 fF), so MIM plus wiring is again about 48 fF; the layout keeps
+Fix: the MIM is 3.6 x 3.6 um (28 fF: 2 fF/um^2 x 3.75^2), so MIM plus wiring is 50 fF, about the 48 fF it was sized for; the layout keeps
 the plates' strapped edges where they were. Drawn core: DRC clean, LVS match. cmp_tran,
 extracted comparator: 0 errors at all five corners, delay 2.8..4.9 ns, supply 0.79..1.33 uA.
-Schematic (26 fF, no wiring): 0 errors at all five corners, supply 0.67..1.21 uA; its preamp
+Schematic (28 fF, no wiring): 0 errors at all five corners, supply 0.67..1.21 uA; its preamp
 noise reads 175..206 uV, the drawn one 119..160 uV. cmp_offset 2.72 mV (30 seeds, tt).

@@ -20,6 +20,6 @@ Tried:
 
 Fix: PMOS sources (two 4/20 in series) feed the buffers' 0.25 uA into o1 and d1, so the
 mirror carries I1 only; sinks and sources are long stacks (two 1.1/20, two 4/20); pair at
-two 2.4/12 a side; Cc 1.11 pF. opamp_offset at tt, 100 seeds: mean -0.13 mV, sigma 1.10 mV,
+two 2.4/12 a side; Cc 1.13 pF (23.6 um). opamp_offset at tt, 100 seeds: mean -0.13 mV, sigma 1.10 mV,
 |mean| + 3 sigma 3.41 mV (sigma 1.10 mV at ss_cold, 1.13 mV at sf_cold). Shares: mirror 54 %,
 pair 34 %, sinks 7 %, sources 5 % (predicted sigma 1.14 mV).

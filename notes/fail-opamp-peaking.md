@@ -31,6 +31,6 @@ Cause: the pair's tail capacitance. With inp held and inn driven, at high freque
 stops following and the pair's whole signal goes through the mirror's slow pole (gm3/C(d1)).
 An explicit 0.2 pF on the tail of a pair without peaking gave 0.6..0.9 dB.
 
-Fix: the pair's area held at 58 um^2 a side (two 2.4/12); Cc 1.11 pF. opamp_ac: no peaking at
+Fix: the pair's area held at 58 um^2 a side (two 2.4/12); Cc 1.13 pF (23.6 um). opamp_ac: no peaking at
 any of the five corners nor at fs (1.7 V, -40 C); pm 72.9 deg (sf_cold) .. 85.7 deg
 (ss_cold), 74.6 deg at fs.

@@ -327,7 +327,7 @@ vertical axis, x = 34.0:
 
 ## Cx resized to the drawn wiring (lead, after the first comparator cut)
 The comparator's Cx MIMs are now 3.6 x 3.6 um (netlist and script), so MIM plus the drawn
-wiring of xa and xb is again about 48 fF (note "Comparator: slow preamp recovery with its drawn
+wiring of xa and xb is about 50 fF (28 + 22.4), near the 48 fF it was sized for (note "Comparator: slow preamp recovery with its drawn
 wiring"). The caps' centres moved 0.57 um in and down so that the edges the straps meet stay
 where they were (a first try moved them out, and the plates came off their straps: LVS open,
 capm.2b_a and capm.11 errors). Then `signoff run signoff/core.toml --only drc,lvs,pex`: drc and
