@@ -29,11 +29,14 @@ convert: build/rapdual_cosim build/core.gds
 logic:
 	sh tb/run_logic.sh
 
-# Both sign-offs run even when the first fails; make fails if either does. The drawn core
-# (signoff/core.toml) first, then the converter with that core extracted (signoff/rapdual.toml).
+# The INL/DNL code's short tests, then both sign-offs; each runs even when one before it
+# fails, and make fails if any does. The drawn core (signoff/core.toml) first, then the
+# converter with that core extracted (signoff/rapdual.toml).
+PYTHON ?= python3
 test: build/rapdual_cosim build/core.gds
 	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'; echo
-	@rc=0; $(SIGNOFF) run signoff/core.toml || rc=1; $(SIGNOFF) run $(CONFIG) || rc=1; exit $$rc
+	@rc=0; $(PYTHON) -m pytest -q -rxX tests || rc=1; \
+	$(SIGNOFF) run signoff/core.toml || rc=1; $(SIGNOFF) run $(CONFIG) || rc=1; exit $$rc
 
 clean:
 	rm -rf build
