@@ -3,12 +3,14 @@
 #   make test               the project's sign-off, drawn core and converter (CI's command)
 #   make layout             the drawn core, build/core.gds, from layout/core.tcl
 #   make logic              the conversion control's SystemVerilog bench alone
+#   make tester             the production test on transistors at the five corners (not part of CI)
+#   make flow               the conversion control through OpenROAD (sky130hd): slack, violations, power
 
 VIN     ?= 0.75
 SIGNOFF ?= signoff
 CONFIG  := signoff/rapdual.toml
 
-.PHONY: all convert test logic clean
+.PHONY: all convert test logic flow clean
 
 all: build/rapdual_cosim
 
@@ -18,16 +20,19 @@ build/rapdual_cosim: rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
 	iverilog -g2012 -o $@ rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
 
 convert: build/rapdual_cosim build/core.gds
-	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(VIN) --samples 0 | tee build/convert.log
-	@line=$$(grep "^convert tt vin=" build/convert.log | head -1); \
-	code=$$(echo "$$line" | grep -o ' code=[0-9]*' | cut -d= -f2); \
-	n2=$$(echo "$$line" | grep -o ' n2=[0-9]*' | cut -d= -f2); \
+	@mkdir -p build; rm -rf build/convert
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(VIN) --at tm=0 --samples 0 --out build/convert | tee build/convert.log
+	@log=$$(ls build/convert/spec/convert/*/run.log 2>/dev/null | head -1); \
+	code=$$(sed -n 's/^code = //p' "$$log" 2>/dev/null | head -1); \
+	n2=$$(sed -n 's/^n2 = //p' "$$log" 2>/dev/null | head -1); \
 	if [ -z "$$code" ] || [ -z "$$n2" ]; then echo "convert: no code (see build/convert.log)"; exit 1; fi; \
-	echo "vin = $(VIN) V: code = $$code, N2 = $$n2"
+	printf 'vin = %s V: code = %.0f, N2 = %.0f\n' "$(VIN)" "$$code" "$$n2"
 
 logic:
 	sh tb/run_logic.sh
+
+flow:
+	sh flow/run.sh
 
 # The INL/DNL code's short tests, then both sign-offs; each runs even when one before it
 # fails, and make fails if any does. The drawn core (signoff/core.toml) first, then the
@@ -37,6 +42,13 @@ test: build/rapdual_cosim build/core.gds
 	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'; echo
 	@rc=0; $(PYTHON) -m pytest -q -rxX tests || rc=1; \
 	$(SIGNOFF) run signoff/core.toml || rc=1; $(SIGNOFF) run $(CONFIG) || rc=1; exit $$rc
+
+# The production test on transistors at the five corners (test-mode count, 0.25 V, 0.75 V)
+# against tester/windows.csv; report and run time in build/tester/. Not part of CI.
+TESTER_JOBS ?= 2
+.PHONY: tester
+tester: build/rapdual_cosim build/core.gds
+	$(PYTHON) tester/run_tester.py --jobs $(TESTER_JOBS)
 
 clean:
 	rm -rf build

@@ -1,25 +1,34 @@
 * convert: one Rapdual conversion at {vin}, transistors, logic in d_cosim (Icarus).
 * Prints code, n2, pre_rd, code_err_lsb, conv_us, power_uw (the specification's rows
-* convert_075, convert_025, conversion_time, power) and out_peak_v, the integrator's highest
-* output from the start sample to the result (the run-up's peak at zero input).
+* convert_075, convert_025, conversion_time, power), out_peak_v, the integrator's highest
+* output from the start sample to the result (the run-up's peak at zero input), and the
+* logic's count (N2 as the logic read it, 9 bits) and overrange flag. With {tm} = 1 the
+* conversion runs in test mode: the run-up integrates vss whatever vin is, and count is the
+* raw zero-input count, ideally 288.
+* Writes convert_wave.txt (time, out, vg, cmp, sel_in, sel_ref, rst_int), interpolated every
+* 0.5 us half-way between clock edges, for the datasheet's plot of a conversion.
 *
 * Sources as on a board: vin through 10 kOhm (the largest source impedance the converter
 * takes), the clock through 1 kOhm with 3 ns edges (a driver, not an ideal step).
 *
 * The conversion control runs in Icarus through rtl/rapdual_cosim.sv (one input vector
-* din = {clk, rst_n, start, cmp}, one output vector dout = {sel_in, sel_gnd, sel_ref,
-* rst_int, code[7:0], done, busy, error}); `make` builds build/rapdual_cosim before sign-off.
+* din = {clk, rst_n, start, test_mode, cmp}, one output vector dout = {sel_in, sel_gnd,
+* sel_ref, rst_int, code[7:0], count[8:0], done, busy, overrange, error}); `make` builds
+* build/rapdual_cosim before sign-off.
 * d_cosim maps the first node of each list to the vector's most significant bit.
 *
 * Timing: clk rises at k us and falls at k + 0.5 us (the comparator decides on the falling
 * edge, the logic samples on the rising edge). rst_n rises at 2.2 us; start is high from
-* 10.2 to 11.2 us and is sampled at 11 us: the conversion runs from 11 us.
+* 10.2 to 11.2 us and is sampled at 11 us: the conversion runs from 11 us. test_mode is held
+* at {tm} throughout (the logic samples it with start).
 * The integrating capacitor starts charged (out at 1.7 V, vg at vcm): the IDLE state after
 * rst_n must hold it in reset, or PRE_RD times out.
 
 .param vin = 0.75
-* end of the run: 11 us + START..RUN_UP (1+2+24+73+128) + N2 (288 - 256 vin, cut 321)
-* + DONE + 6 us of margin
+* test mode: 0 converts vin, 1 ties the integrator's input to vss for the run-up
+.param tm = 0
+* end of the run: 11 us + START..RUN_UP (1+2+24+73+128) + N2 (288 - 256 vin, cut 321;
+* 288 in test mode) + DONE + 6 us of margin
 * (computed in .control from the sources' values: a .param is not a control vector)
 
 .include $ROOT/netlist/rapdual.spice
@@ -36,22 +45,27 @@ vclk clks 0 pulse(0 {vdd} 0 3n 3n 0.497u 1u)
 rclk clks clk 1k
 vrn  rstn 0 pwl(0 0 2.2u 0 2.202u {vdd})
 vst  st   0 pwl(0 0 10.2u 0 10.202u {vdd} 11.2u {vdd} 11.202u 0)
+vtm  tms  0 {tm*vdd}
 
 xdut vdd vss vin vrefp vcm clk sel_in sel_gnd sel_ref rst_int cmp rapdual
 
 * logic in Icarus: analog to digital at mid supply, digital back to 0/vdd
-aadc [clk rstn st cmp] [dclk drst dst dcmp] abr
+aadc [clk rstn st tms cmp] [dclk drst dst dtm dcmp] abr
 .model abr adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1n fall_delay=1n)
-adut [dclk drst dst dcmp] [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dbusy derr] ctrl
+adut [dclk drst dst dtm dcmp] [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 ddone dbusy dovr derr] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rapdual_cosim"]
-adac [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dbusy derr]
-+ [sel_in sel_gnd sel_ref rst_int c7 c6 c5 c4 c3 c2 c1 c0 done busy err] dbr
+adac [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 ddone dbusy dovr derr]
++ [sel_in sel_gnd sel_ref rst_int c7 c6 c5 c4 c3 c2 c1 c0
++ cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 done busy ovr err] dbr
 .model dbr dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 .ic v(xdut.out)=1.7 v(xdut.vg)={vcm}
 
 .save v(done) v(err) v(sel_ref) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
 .save v(xdut.out) v(xdut.vg) v(cmp) v(rst_int) v(sel_in) v(clk)
+.save v(cn8) v(cn7) v(cn6) v(cn5) v(cn4) v(cn3) v(cn2) v(cn1) v(cn0) v(ovr)
 
 .control
 set num_threads=1
@@ -60,7 +74,9 @@ set num_threads=1
 option method=gear trtol=1
 let vin_v = @vvin[dc]
 let vdd_v = @vdd[dc]
-let tstop = 11u + 228u + 1u*min(321, 296 - 256*vin_v) + 8u
+let tm_v = @vtm[dc]/vdd_v
+let vin_run = vin_v*(tm_v lt 0.5)
+let tstop = 11u + 228u + 1u*min(321, 296 - 256*vin_run) + 8u
 tran 20n $&tstop 0 50n
 * the result: done rises on the clock edge that ends RUN_DOWN; code is read half a clock later
 meas tran tdone when v(done)=0.9 rise=1
@@ -75,6 +91,16 @@ meas tran vc2 find v(c2) at=$&tread
 meas tran vc1 find v(c1) at=$&tread
 meas tran vc0 find v(c0) at=$&tread
 meas tran verr find v(err) at=$&tread
+meas tran vcn8 find v(cn8) at=$&tread
+meas tran vcn7 find v(cn7) at=$&tread
+meas tran vcn6 find v(cn6) at=$&tread
+meas tran vcn5 find v(cn5) at=$&tread
+meas tran vcn4 find v(cn4) at=$&tread
+meas tran vcn3 find v(cn3) at=$&tread
+meas tran vcn2 find v(cn2) at=$&tread
+meas tran vcn1 find v(cn1) at=$&tread
+meas tran vcn0 find v(cn0) at=$&tread
+meas tran vovr find v(ovr) at=$&tread
 * PRE_RD and RUN_DOWN are the two intervals with sel_ref high
 meas tran tp_on when v(sel_ref)=0.9 rise=1
 meas tran tp_off when v(sel_ref)=0.9 fall=1
@@ -87,6 +113,8 @@ meas tran iavg avg i(vdd) from=11u to=$&tdfall
 meas tran opk max v(xdut.out) from=12u to=$&tdfall
 let bit = (vc7 gt 0.9)*128 + (vc6 gt 0.9)*64 + (vc5 gt 0.9)*32 + (vc4 gt 0.9)*16
 let code_v = bit + (vc3 gt 0.9)*8 + (vc2 gt 0.9)*4 + (vc1 gt 0.9)*2 + (vc0 gt 0.9)
+let nbit = (vcn8 gt 0.9)*256 + (vcn7 gt 0.9)*128 + (vcn6 gt 0.9)*64 + (vcn5 gt 0.9)*32 + (vcn4 gt 0.9)*16
+let count_v = nbit + (vcn3 gt 0.9)*8 + (vcn2 gt 0.9)*4 + (vcn1 gt 0.9)*2 + (vcn0 gt 0.9)
 let n2_v = floor((tr_off - tr_on)/1u + 0.5)
 let pre_v = floor((tp_off - tp_on)/1u + 0.5)
 let conv_v = (tdfall - 11u)/1u
@@ -96,7 +124,9 @@ if verr gt 0.9
 else
   let code = code_v
   let code_err_lsb = code_v - 256*vin_v
-  print code code_err_lsb
+  let count = count_v
+  let overrange = (vovr gt 0.9)
+  print code code_err_lsb count overrange
 end
 let n2 = n2_v
 let pre_rd = pre_v
@@ -104,5 +134,23 @@ let conv_us = conv_v
 let power_uw = pw
 let out_peak_v = opk
 print n2 pre_rd conv_us power_uw out_peak_v
+* the conversion for the datasheet: every 0.5 us, half-way between clock edges, from 0 to
+* tstop (digital lines at their settled levels), about 1100 rows
+set tplot = $curplot
+let nwave = floor(tstop/0.5u)
+let twave = vector(nwave)*0.5u + 0.25u
+setplot new
+let time = {$tplot}.twave
+setscale time
+let out = interpolate({$tplot}.v(xdut.out))
+let vg = interpolate({$tplot}.v(xdut.vg))
+let cmp = interpolate({$tplot}.v(cmp))
+let sel_in = interpolate({$tplot}.v(sel_in))
+let sel_ref = interpolate({$tplot}.v(sel_ref))
+let rst_int = interpolate({$tplot}.v(rst_int))
+set wr_singlescale
+set wr_vecnames
+wrdata convert_wave.txt out vg cmp sel_in sel_ref rst_int
+setplot $tplot
 .endc
 .end

@@ -41,5 +41,10 @@ let ugf_hz = fu
 let pm_deg = 180 + phu
 let peaking_db = clmax - cl0
 print gain_db pm_deg ugf_hz peaking_db
+* the loop-gain curve for the datasheet's plot, in the run's folder: frequency, |T| (dB),
+* phase of T (deg), closed-loop follower (dB)
+set wr_singlescale
+set wr_vecnames
+wrdata opamp_ac_loop.txt tdb tph tcl
 .endc
 .end

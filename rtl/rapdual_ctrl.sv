@@ -1,17 +1,23 @@
-// Rapdual conversion control: the dual-slope sequence of the plan (Rapdual architecture,
-// "Conversion sequence"), with an IDLE state that holds the integrator in reset.
+// Rapdual conversion control: the dual-slope sequence (Rapdual architecture, "Conversion
+// sequence"), with an IDLE state that holds the integrator in reset.
 //
-//   phase      clocks            rfar   rst_int   leaves when
-//   IDLE       until start       vss    1         start sampled high (after rst_n, DONE, error)
-//   START      1                 vss    0
-//   RESET      2                 vss    1         cint discharged, out = vg = vcm + Vos
-//   GND_INT    24                vss    0         out rises 24*vcm/RC
-//   PRE_RD     to trip, 24..72   vrefp  0         cmp sampled 0 after 24..72 clocks; a trip
-//                                                 before 24 (cmp stuck low) or none by 73
-//                                                 (cmp stuck high, timeout) is an error
-//   RUN_UP     128               vin    0
-//   RUN_DOWN   N2 to trip, <=321 vrefp  0         N2 = clocks until cmp sampled 0, cut at 321
-//   DONE       1                 vss    1         code = clamp(288 - N2, 0, 255), done high
+//   phase      clocks            rfar              rst_int   leaves when
+//   IDLE       until start       vss               1         start sampled high (after rst_n, DONE, error)
+//   START      1                 vss               0
+//   RESET      2                 vss               1         cint discharged, out = vg = vcm + Vos
+//   GND_INT    24                vss               0         out rises 24*vcm/RC
+//   PRE_RD     to trip, 24..72   vrefp             0         cmp sampled 0 after 24..72 clocks; a trip
+//                                                            before 24 (cmp stuck low) or none by 73
+//                                                            (cmp stuck high, timeout) is an error
+//   RUN_UP     128               vin (test: vss)   0
+//   RUN_DOWN   N2 to trip, <=321 vrefp             0         N2 = clocks until cmp sampled 0, cut at 321
+//   DONE       1                 vss               1         count = N2, overrange = (N2 > 320),
+//                                                            code = clamp(288 - N2, 0, 255), done high
+//
+// Test mode: test_mode is sampled with start and held for that conversion; its RUN_UP
+// integrates vss instead of vin, so count is the converter's zero-input count, ideally 288
+// (its distance from 288 is the zero error). code and overrange follow count as in a normal
+// conversion.
 //
 // The comparator decides on the falling clock edge and is sampled here on the rising edge,
 // so cmp is synchronous by construction (no synchroniser). Both run-downs end on the same
@@ -19,36 +25,39 @@
 // straight from flip-flops (registered from the next state), so they do not glitch; the
 // switch cells make their own break-before-make.
 //
-// On an error no new code is given, `error` rises and stays high until the next start, and
-// the sequence returns to IDLE (busy falls, done does not pulse).
-//
-// Not yet here (pending): the test-mode pin, the raw 9-bit count output and the overrange flag.
+// On an error no new result is given (code, count and overrange keep the last valid
+// conversion's), `error` rises and stays high until the next start, and the sequence
+// returns to IDLE (busy falls, done does not pulse). rst_n clears every result.
 
 `timescale 1ns / 1ps
 
 module rapdual_ctrl (
     input  logic       clk,
-    input  logic       rst_n,    // asynchronous reset, active low
-    input  logic       start,    // sampled on a rising clock edge in IDLE
-    input  logic       cmp,      // comparator: 1 while out > vcm
-    output logic       sel_in,   // rfar = vin
-    output logic       sel_gnd,  // rfar = vss
-    output logic       sel_ref,  // rfar = vrefp
-    output logic       rst_int,  // integrator reset switch closed
-    output logic [7:0] code,
-    output logic       done,     // high for the DONE clock of a valid conversion
-    output logic       busy,     // high from START to DONE
-    output logic       error     // PRE_RD too short or timed out; held until the next start
+    input  logic       rst_n,      // asynchronous reset, active low
+    input  logic       start,      // sampled on a rising clock edge in IDLE
+    input  logic       test_mode,  // sampled with start: RUN_UP on vss, for the raw zero count
+    input  logic       cmp,        // comparator: 1 while out > vcm
+    output logic       sel_in,     // rfar = vin
+    output logic       sel_gnd,    // rfar = vss
+    output logic       sel_ref,    // rfar = vrefp
+    output logic       rst_int,    // integrator reset switch closed
+    output logic [7:0] code,       // clamp(288 - N2, 0, 255)
+    output logic [8:0] count,      // N2, the run-down's clocks, 1..321 (321: cut)
+    output logic       done,       // high for the DONE clock of a valid conversion
+    output logic       busy,       // high from START to DONE
+    output logic       overrange,  // N2 > 320: the run-down was cut
+    output logic       error       // PRE_RD too short or timed out; held until the next start
 );
 
-  // Sequence lengths of the plan, in clocks.
+  // Sequence lengths, in clocks.
   localparam int unsigned N_START   = 1;
   localparam int unsigned N_RESET   = 2;
   localparam int unsigned N_GND     = 24;
   localparam int unsigned P_MIN     = 24;   // a real PRE_RD is at least ~40 at any corner
   localparam int unsigned P_TIMEOUT = 73;   // a PRE_RD reaching 73 clocks is an error
   localparam int unsigned N_RUNUP   = 128;
-  localparam int unsigned N2_MAX    = 321;  // run-down cut (overrange edge 320)
+  localparam int unsigned N2_OVER   = 320;  // counts past 320 flag overrange
+  localparam int unsigned N2_MAX    = 321;  // run-down cut
   localparam int unsigned N2_ZERO   = 288;  // N2 at vin = 0
 
   typedef enum logic [2:0] {
@@ -65,25 +74,37 @@ module rapdual_ctrl (
   state_t     state, state_n;
   logic [8:0] cnt, cnt_n;        // clocks spent in the present phase (1 after its first edge)
   logic       err_n;             // an error exit on this edge
-  logic [7:0] code_n;
+  logic       tmode, tmode_n;    // test mode of the present conversion
+  logic [8:0] count_n;
 
-  // code = clamp(288 - N2, 0, 255), N2 = 1 ... 321
+  // code = clamp(288 - N2, 0, 255), N2 = 1 ... 321; count = 0 (after rst_n, no result yet)
+  // gives code 0
   function automatic logic [7:0] clamp_code(input logic [8:0] n2);
-    if (n2 >= N2_ZERO) return 8'd0;
+    if (n2 == 9'd0 || n2 >= N2_ZERO) return 8'd0;
     else if (n2 <= N2_ZERO - 255) return 8'd255;
     else return 8'(N2_ZERO - n2);
   endfunction
+
+  // code and overrange are decoded from the count register, not held in flip-flops of their
+  // own: they change only when count does, and nine fewer clocked flip-flops take the routed
+  // logic from 2.99 to 2.54 uW at tt (note "Logic power: the clock tree over the budget")
+  assign code      = clamp_code(count);
+  assign overrange = (count > N2_OVER);
 
   // Next state. `cnt + 1` is the number of clocks the phase will have lasted after this edge.
   always_comb begin
     state_n = state;
     cnt_n   = cnt + 9'd1;
     err_n   = 1'b0;
-    code_n  = code;
+    tmode_n = tmode;
+    count_n = count;
     case (state)
       IDLE: begin
         cnt_n = '0;
-        if (start) state_n = START;
+        if (start) begin
+          state_n = START;
+          tmode_n = test_mode;
+        end
       end
       START:   if (cnt + 1 >= N_START) begin state_n = RESET;   cnt_n = '0; end
       RESET:   if (cnt + 1 >= N_RESET) begin state_n = GND_INT; cnt_n = '0; end
@@ -104,7 +125,7 @@ module rapdual_ctrl (
       RUN_UP:  if (cnt + 1 >= N_RUNUP) begin state_n = RUN_DOWN; cnt_n = '0; end
       RUN_DOWN: begin
         if (!cmp || cnt + 1 >= N2_MAX) begin
-          code_n  = clamp_code(cnt + 9'd1);   // N2 = cnt + 1, cut at 321
+          count_n = cnt + 9'd1;            // N2 = cnt + 1, cut at 321
           state_n = DONE;
           cnt_n   = '0;
         end
@@ -116,28 +137,30 @@ module rapdual_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state   <= IDLE;
-      cnt     <= '0;
-      code    <= '0;
-      error   <= 1'b0;
-      done    <= 1'b0;
-      busy    <= 1'b0;
-      sel_in  <= 1'b0;
-      sel_gnd <= 1'b1;
-      sel_ref <= 1'b0;
-      rst_int <= 1'b1;
+      state     <= IDLE;
+      cnt       <= '0;
+      tmode     <= 1'b0;
+      count     <= '0;
+      error     <= 1'b0;
+      done      <= 1'b0;
+      busy      <= 1'b0;
+      sel_in    <= 1'b0;
+      sel_gnd   <= 1'b1;
+      sel_ref   <= 1'b0;
+      rst_int   <= 1'b1;
     end else begin
-      state   <= state_n;
-      cnt     <= cnt_n;
-      code    <= code_n;
+      state     <= state_n;
+      cnt       <= cnt_n;
+      tmode     <= tmode_n;
+      count     <= count_n;
       if (state == IDLE && start) error <= 1'b0;   // cleared by the next start
       else if (err_n)             error <= 1'b1;
-      // outputs registered from the next state
+      // outputs registered from the next state; in test mode RUN_UP integrates vss
       done    <= (state_n == DONE);
       busy    <= (state_n != IDLE);
-      sel_in  <= (state_n == RUN_UP);
+      sel_in  <= (state_n == RUN_UP) && !tmode_n;
       sel_ref <= (state_n == PRE_RD) || (state_n == RUN_DOWN);
-      sel_gnd <= !((state_n == RUN_UP) || (state_n == PRE_RD) || (state_n == RUN_DOWN));
+      sel_gnd <= !(((state_n == RUN_UP) && !tmode_n) || (state_n == PRE_RD) || (state_n == RUN_DOWN));
       rst_int <= (state_n == IDLE) || (state_n == RESET) || (state_n == DONE);
     end
   end

@@ -1,12 +1,24 @@
-// Bench of the conversion control with a behavioural integrator and comparator.
+// Self-checking bench of the conversion control, against a behavioural integrator and
+// comparator (Rapdual architecture, "Signal flow" and "Conversion sequence").
 //
-// The integrator is the ideal inverting RC integrator of the plan (Rapdual architecture,
-// "Signal flow"): vg = vcm + vos, dout/dt = (vg - v(rfar))/RC, and with rst_int closed out
-// relaxes to vg with a 0.6 us time constant (the plan's worst Ron * 30 pF). out is clipped at
-// the rails (0 V, 1.8 V), as a real op-amp is. The comparator decides on the falling clock
-// edge (cmp = out > vcm + vcmp) and can be stuck low or high. Time steps of 20 ns.
+// Analog model, in real arithmetic: vg = vcm + vos, dout/dt = (vg - v(rfar))/RC, and with
+// rst_int closed out relaxes to vg with a 0.6 us time constant (Ron * 30 pF at its worst).
+// out is clipped at the rails (0 V, 1.8 V), as a real op-amp is. The comparator decides on
+// the falling clock edge (cmp = out > vcm + vcmp) and can be stuck low or high. Time steps
+// of 20 ns. The model's exact run-down count is
+//     N2x = 128 (vcm + vos - v) / (vrefp - vcm - vos),   v = vin, or 0 V in test mode,
+// that is 288 - 256 vin for vos = 0; the comparator offset cancels between the two
+// run-downs. The residue of PRE_RD (0..1 clock) carries into RUN_DOWN, so the logic's count
+// must lie within 1 of N2x (or be the cut, 321), and code, count and overrange must agree:
+// code = clamp(288 - count, 0, 255), overrange = (count > 320).
 //
-// Prints one line per failed check ("FAIL ...") and at the end "failures = N".
+// Reset test: the bench starts with the clock stopped, rst_n high and every input unknown,
+// then pulls rst_n low. From that moment on, every output is watched for x or z at each
+// change and at both clock edges, through reset with unknown inputs, its release, and the
+// whole run (a reset mid-conversion included). Each watched event with an unknown output is
+// listed and fails the run's final unknown-output check.
+//
+// Prints one line per failed check ("FAIL ..."), then "checks = N" and "failures = N".
 
 `timescale 1ns / 1ps
 
@@ -15,31 +27,33 @@ module rapdual_ctrl_tb;
   localparam real VCM   = 1.125;
   localparam real VREFP = 1.625;
   localparam real VDD   = 1.8;
-  localparam real RC    = 600e-6;   // s
   localparam real TAU_R = 0.6e-6;   // reset time constant, s
   localparam real DT    = 20e-9;    // integration step, s
   localparam real KCLK  = 1e-6;     // clock period, s
 
-  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, cmp;
-  logic sel_in, sel_gnd, sel_ref, rst_int, done, busy, error;
+  logic clk = 1'b0, rst_n = 1'b1, start = 1'bx, test_mode = 1'bx, cmp;
+  logic sel_in, sel_gnd, sel_ref, rst_int, done, busy, overrange, error;
   logic [7:0] code;
+  logic [8:0] count;
 
   rapdual_ctrl dut (.*);
 
   // ---- behavioural analog ----
-  real vin = 0.0, vos = 0.0, vcmp = 0.0, vout = VCM;
-  int  stuck = 0;                  // 0 normal, 1 stuck low, 2 stuck high
+  real rc = 600e-6;                // s: 375 .. 915 us over the corners
+  real vin = 0.0, vos = 0.0, vcmp = 0.0, vout = VDD;   // cint charged at power-up
+  int  stuck = 0;                  // 0 normal, 1 stuck low, 2 stuck high, 3 unknown (power-up)
+  bit  clk_run = 1'b0;
   int  failures = 0, checks = 0;
 
-  always #500 clk = ~clk;         // 1 MHz
+  always #500 clk = clk_run ? ~clk : clk;   // 1 MHz while running
 
   always #20 begin : integrate
     real vg, vr;
     vg = VCM + vos;
-    if (rst_int) vout = vout + (vg - vout) * (DT / TAU_R);
-    else begin
-      vr = sel_in ? vin : (sel_ref ? VREFP : 0.0);   // sel_gnd or nothing: vss
-      vout = vout + (vg - vr) * (DT / RC);
+    if (rst_int === 1'b1) vout = vout + (vg - vout) * (DT / TAU_R);
+    else if (rst_int === 1'b0) begin
+      vr = (sel_in === 1'b1) ? vin : ((sel_ref === 1'b1) ? VREFP : 0.0);   // sel_gnd or nothing: vss
+      vout = vout + (vg - vr) * (DT / rc);
     end
     if (vout > VDD) vout = VDD;
     if (vout < 0.0) vout = 0.0;
@@ -49,18 +63,11 @@ module rapdual_ctrl_tb;
     case (stuck)
       1: cmp <= 1'b0;
       2: cmp <= 1'b1;
+      3: cmp <= 1'bx;
       default: cmp <= (vout > VCM + vcmp);
     endcase
   end
-  initial cmp = 1'b0;
-
-  // ---- checks on every clock ----
-  // The select lines are one-hot at every rising edge (after the flip-flops settle).
-  always @(posedge clk) begin
-    #1;
-    if (rst_n && (sel_in + sel_gnd + sel_ref) != 1) fail($sformatf("select lines not one-hot: in %0b gnd %0b ref %0b", sel_in, sel_gnd, sel_ref));
-    if (rst_n && !busy && !(sel_gnd && rst_int)) fail("idle without the integrator in reset (rfar = vss, rst_int = 1)");
-  end
+  initial cmp = 1'bx;
 
   task automatic fail(input string what);
     failures++;
@@ -72,30 +79,94 @@ module rapdual_ctrl_tb;
     if (!ok) fail(what);
   endtask
 
+  // ---- unknown-output watch: from the first reset on, at every output change and clock edge ----
+  wire [24:0] outs = {sel_in, sel_gnd, sel_ref, rst_int, code, count, done, busy, overrange, error};
+  bit xwatch = 1'b0;
+  int xevents = 0;
+  always @(outs or clk or rst_n) begin
+    #0.001;                        // 1 ps on: after the flip-flops of this time step (zero-delay RTL)
+    if (xwatch && $isunknown(outs)) begin
+      xevents++;
+      if (xevents <= 10)
+        $display("FAIL t=%0d ns: unknown output: sel_in %b sel_gnd %b sel_ref %b rst_int %b code %b count %b done %b busy %b overrange %b error %b (rst_n %b)",
+                 $time, sel_in, sel_gnd, sel_ref, rst_int, code, count, done, busy, overrange, error, rst_n);
+    end
+  end
+
+  // ---- checks on every clock ----
+  // The select lines are one-hot at every rising edge (after the flip-flops settle).
+  always @(posedge clk) begin
+    #1;
+    if (rst_n && (sel_in + sel_gnd + sel_ref) != 1) fail($sformatf("select lines not one-hot: in %0b gnd %0b ref %0b", sel_in, sel_gnd, sel_ref));
+    if (rst_n && !busy && !(sel_gnd && rst_int)) fail("idle without the integrator in reset (rfar = vss, rst_int = 1)");
+  end
+
+  // The reset state of every output.
+  function automatic bit at_reset_values();
+    return outs === {1'b0, 1'b1, 1'b0, 1'b1, 8'd0, 9'd0, 1'b0, 1'b0, 1'b0, 1'b0};
+  endfunction
+
   // One conversion: start high for one rising edge, then watch until busy falls.
-  // Returns the code after it, whether done pulsed, the error flag, PRE_RD and RUN_DOWN
-  // lengths (clocks with sel_ref high in its first and second stints) and the clocks from
-  // the start-sampling edge to the end of DONE.
-  task automatic convert(input real v, output int c, output int ndone, output bit err,
-                         output int prerd, output int n2, output int nclk);
+  // Returns the code, count and overrange after it, whether done pulsed, the error flag,
+  // PRE_RD and RUN_DOWN lengths (clocks with sel_ref high in its first and second stints),
+  // the clocks with sel_in high, the clocks between the two stints with sel_gnd high, and
+  // the clocks from the start-sampling edge to the end of DONE.
+  int nin, nmid;
+  task automatic convert(input real v, input bit tmode, output int c, output int cnt, output bit ovr,
+                         output int ndone, output bit err, output int prerd, output int n2, output int nclk);
     int stint;
     bit last_ref;
     vin = v;
-    @(negedge clk) start = 1'b1;
-    @(posedge clk); #1;             // start sampled here
+    @(negedge clk) begin start = 1'b1; test_mode = tmode; end
+    @(posedge clk); #1;             // start and test_mode sampled here
     start = 1'b0;
-    ndone = 0; prerd = 0; n2 = 0; stint = 0; last_ref = 0; nclk = 0;
+    ndone = 0; prerd = 0; n2 = 0; stint = 0; last_ref = 0; nclk = 0; nin = 0; nmid = 0;
     while (busy && nclk < 1000) begin
       if (sel_ref && !last_ref) stint++;
       if (sel_ref && stint == 1) prerd++;
       if (sel_ref && stint == 2) n2++;
+      if (sel_in) nin++;
+      if (!sel_ref && stint == 1 && sel_gnd) nmid++;
       if (done) ndone++;
       last_ref = sel_ref;
       @(posedge clk); #1;
       nclk++;
     end
     if (nclk >= 1000) fail("conversion never ended");
-    c = code; err = error;
+    c = code; cnt = count; ovr = overrange; err = error;
+  endtask
+
+  // The model's exact run-down count for input v (0 V in test mode), with the cut.
+  function automatic real n2_model(input real v, input bit tmode);
+    real veff, n2x;
+    veff = tmode ? 0.0 : v;
+    n2x = 128.0 * (VCM + vos - veff) / (VREFP - VCM - vos);
+    return n2x;
+  endfunction
+
+  function automatic int clamp_code(input int n2);
+    if (n2 >= 288) return 0;
+    else if (n2 <= 33) return 255;
+    else return 288 - n2;
+  endfunction
+
+  // A valid conversion's result against the model: count within 1 of N2x (or the cut at
+  // 321 when N2x reaches it), count equal to the run-down's clocks, code and overrange
+  // derived from count, done once, no error, and the input switch as the mode says.
+  task automatic check_result(input string what, input real v, input bit tmode, input int c, input int cnt,
+                              input bit ovr, input int nd, input bit e, input int n2);
+    real n2x;
+    bit cnt_ok;
+    n2x = n2_model(v, tmode);
+    if (n2x >= 321.0) cnt_ok = (cnt == 321);
+    else cnt_ok = (cnt >= n2x - 1.0 && cnt <= n2x + 1.0);
+    check(!e && nd == 1, $sformatf("%s: done %0d, error %0b", what, nd, e));
+    check(cnt_ok, $sformatf("%s: count %0d, model N2 %.2f", what, cnt, n2x));
+    check(cnt == n2, $sformatf("%s: count %0d, run-down %0d clocks", what, cnt, n2));
+    check(c == clamp_code(cnt), $sformatf("%s: code %0d, count %0d (want code %0d)", what, c, cnt, clamp_code(cnt)));
+    check(ovr == (cnt > 320), $sformatf("%s: overrange %0b at count %0d", what, ovr, cnt));
+    if (tmode) check(nin == 0 && nmid == 128, $sformatf("%s: test mode: %0d clocks on vin, %0d of RUN_UP on vss (want 0, 128)", what, nin, nmid));
+    else       check(nin == 128, $sformatf("%s: %0d clocks on vin (want 128)", what, nin));
   endtask
 
   // Comparator offset that puts the PRE_RD trip 0.75 clock before the falling edge at
@@ -103,8 +174,8 @@ module rapdual_ctrl_tb;
   // out rises 24 * vcm/RC in GND_INT and falls 0.5/RC a clock in PRE_RD.
   function automatic real vcmp_for(input int target);
     real rise, fall;
-    rise = 24.0 * VCM * KCLK / RC;
-    fall = (VREFP - VCM) * KCLK / RC;
+    rise = 24.0 * VCM * KCLK / rc;
+    fall = (VREFP - VCM) * KCLK / rc;
     return rise - (target - 0.75) * fall;
   endfunction
 
@@ -112,74 +183,159 @@ module rapdual_ctrl_tb;
     repeat (n) @(posedge clk);
   endtask
 
-  int c, nd, p, n2, nclk, c_before;
-  bit e;
+  int c, cnt, nd, p, n2, nclk, c_before, cnt_before, n320, n321;
+  bit e, ovr, ovr_before;
   real vtest[7] = '{0.0, 0.25, 0.75, 0.996, -0.01, 1.0, 1.05};
   int  lo[7]    = '{0,   64,   192,  254,   0,     255, 255};
   int  hi[7]    = '{0,   64,   192,  255,   0,     255, 255};
+  real rcs[2]   = '{375e-6, 915e-6};
+  real voss[2]  = '{2e-3, -2e-3};
+  real vcmps[2] = '{-3e-3, 3e-3};
+  real vsweep[5] = '{0.0, 0.1, 0.5, 0.8, 0.99};
 
   initial begin
-    // -- after rst_n: IDLE holds the integrator in reset, even from a charged cint --
-    vout = VDD;                    // cint charged, as after a long idle with reset open
-    #3000 rst_n = 1'b1;
+    // ==== reset test: power-up with the clock stopped and every input unknown ====
+    stuck = 3;
+    #100 rst_n = 1'b0;             // asynchronous: no clock edge yet
+    xwatch = 1'b1;
+    #1;
+    check(at_reset_values(), $sformatf("rst_n low, clock stopped: outputs %b (want the reset state)", outs));
+    clk_run = 1'b1;                // clock runs, rst_n still low, inputs still unknown
+    idle(5);
+    #1;
+    check(at_reset_values(), $sformatf("5 clocks in reset with unknown inputs: outputs %b", outs));
+    @(negedge clk) begin start = 1'b0; test_mode = 1'b0; end
+    idle(2);
+    #200 rst_n = 1'b1;             // release between clock edges; cmp still unknown
     idle(10);
-    check(sel_gnd && rst_int && !busy && !error && !done, "IDLE after rst_n: rfar = vss, rst_int = 1, not busy");
+    #1;
+    check(sel_gnd && rst_int && !busy && !error && !done && !overrange && code == 0 && count == 0,
+          "IDLE after rst_n: rfar = vss, rst_int = 1, not busy, results cleared");
+    check(xevents == 0, $sformatf("reset test: %0d events with an unknown output during and after reset", xevents));
+    stuck = 0;
+    idle(2);
     check(vout < VCM + 1e-3 && vout > VCM - 1e-3, $sformatf("IDLE discharges cint: out %.4f V", vout));
 
-    // -- codes over the range and just beyond both ends --
+    // ==== codes over the range and just beyond both ends ====
     foreach (vtest[i]) begin
-      convert(vtest[i], c, nd, e, p, n2, nclk);
+      convert(vtest[i], 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
       check(!e && nd == 1 && c >= lo[i] && c <= hi[i],
             $sformatf("vin %.3f V: code %0d (want %0d..%0d), done %0d, error %0b, PRE_RD %0d, N2 %0d",
                       vtest[i], c, lo[i], hi[i], nd, e, p, n2));
+      check_result($sformatf("vin %.3f V", vtest[i]), vtest[i], 1'b0, c, cnt, ovr, nd, e, n2);
       idle(3);
     end
 
-    // -- run-down cut at 321 (far below zero): code 0, no error --
-    convert(-0.2, c, nd, e, p, n2, nclk);
-    check(!e && nd == 1 && c == 0 && n2 == 321, $sformatf("vin -0.2 V: N2 %0d (want the cut 321), code %0d", n2, c));
+    // ==== offsets and RC at both ends of their range: the model's count, codes within 1 ====
+    foreach (rcs[k]) begin
+      rc = rcs[k]; vos = voss[k]; vcmp = vcmps[k];
+      foreach (vsweep[i]) begin
+        convert(vsweep[i], 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+        check_result($sformatf("RC %.0f us, vos %.1f mV, vcmp %.1f mV, vin %.3f V", rc * 1e6, vos * 1e3, vcmp * 1e3, vsweep[i]),
+                     vsweep[i], 1'b0, c, cnt, ovr, nd, e, n2);
+        idle(2);
+      end
+    end
+    rc = 600e-6; vos = 0.0; vcmp = 0.0;
 
-    // -- slow PRE_RD of 72 clocks still converts; 73 times out --
+    // ==== run-down cut at 321 (far below zero): code 0, overrange, no error ====
+    convert(-0.2, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+    check(!e && nd == 1 && c == 0 && n2 == 321 && cnt == 321 && ovr,
+          $sformatf("vin -0.2 V: N2 %0d count %0d (want the cut 321), code %0d, overrange %0b", n2, cnt, c, ovr));
+
+    // ==== the overrange edge: N2 = 320 is in range, 321 is over ====
+    n320 = 0; n321 = 0;
+    for (int i = 0; i <= 14; i++) begin
+      real v;
+      v = -0.118 - 0.001 * i;      // model N2 318.2 .. 321.8
+      convert(v, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+      check_result($sformatf("edge, vin %.3f V", v), v, 1'b0, c, cnt, ovr, nd, e, n2);
+      if (cnt == 320) n320++;
+      if (cnt == 321) n321++;
+      idle(2);
+    end
+    check(n320 > 0 && n321 > 0, $sformatf("overrange edge reached from both sides: %0d conversions at 320, %0d at 321", n320, n321));
+
+    // ==== an in-range conversion after an overrange clears the flag ====
+    convert(0.5, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+    check_result("vin 0.500 V after overrange", 0.5, 1'b0, c, cnt, ovr, nd, e, n2);
+    check(!ovr && c == 128, $sformatf("after overrange: code %0d, overrange %0b", c, ovr));
+
+    // ==== test mode: the input tied to vss, count near 288 whatever vin ====
+    convert(0.5, 1'b1, c, cnt, ovr, nd, e, p, n2, nclk);
+    check_result("test mode, vin 0.500 V", 0.5, 1'b1, c, cnt, ovr, nd, e, n2);
+    check(cnt >= 287 && cnt <= 289 && !ovr, $sformatf("test mode, vin 0.5 V: count %0d (want 288 +- 1)", cnt));
+    vos = 1.5e-3;                  // a zero error that test mode must show: model N2 289.3
+    convert(0.9, 1'b1, c, cnt, ovr, nd, e, p, n2, nclk);
+    check_result("test mode, vin 0.900 V, vos 1.5 mV", 0.9, 1'b1, c, cnt, ovr, nd, e, n2);
+    vos = 0.0;
+    convert(-0.2, 1'b1, c, cnt, ovr, nd, e, p, n2, nclk);
+    check_result("test mode, vin -0.200 V", -0.2, 1'b1, c, cnt, ovr, nd, e, n2);
+    check(!ovr, "test mode ignores an over-range input");
+    // test_mode is sampled with start: dropping it mid-conversion changes nothing
+    vin = 0.75;
+    @(negedge clk) begin start = 1'b1; test_mode = 1'b1; end
+    @(posedge clk); #1 start = 1'b0;
+    idle(10);
+    test_mode = 1'b0;
+    nin = 0; nd = 0; nclk = 0;
+    while (busy && nclk < 1000) begin @(posedge clk); #1; nclk++; if (sel_in) nin++; if (done) nd++; end
+    check(nd == 1 && nin == 0 && count >= 287 && count <= 289,
+          $sformatf("test_mode dropped mid-conversion: done %0d, %0d clocks on vin, count %0d", nd, nin, count));
+    // and back to normal conversions
+    convert(0.75, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+    check_result("normal mode again, vin 0.750 V", 0.75, 1'b0, c, cnt, ovr, nd, e, n2);
+    check(c == 192, $sformatf("normal mode again: code %0d", c));
+
+    // ==== slow PRE_RD of 72 clocks still converts; 73 times out ====
     vcmp = vcmp_for(72);
-    convert(0.75, c, nd, e, p, n2, nclk);
+    convert(0.75, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
     check(p == 72 && !e && nd == 1 && c == 192, $sformatf("PRE_RD 72: PRE_RD %0d, code %0d, error %0b", p, c, e));
-    check(nclk <= 550, $sformatf("longest conversion: %0d clocks", nclk));
-    c_before = code;
+    convert(-0.2, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+    check(p == 72 && cnt == 321 && nclk <= 550, $sformatf("longest conversion (PRE_RD %0d, N2 %0d): %0d clocks", p, cnt, nclk));
+    // an error keeps the last valid result: here an overrange one
+    c_before = code; cnt_before = count; ovr_before = overrange;
     vcmp = vcmp_for(73);
-    convert(0.75, c, nd, e, p, n2, nclk);
+    convert(0.75, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
     check(p == 73 && e && nd == 0 && c == c_before && n2 == 0,
           $sformatf("PRE_RD 73: PRE_RD %0d, error %0b, done %0d, code %0d (kept %0d), run-down %0d", p, e, nd, c, c_before, n2));
+    check(cnt == cnt_before && ovr == ovr_before && ovr,
+          $sformatf("PRE_RD 73: count %0d overrange %0b (kept %0d, %0b)", cnt, ovr, cnt_before, ovr_before));
     idle(5);
     check(error && !busy && sel_gnd && rst_int, "after timeout: error held, idle in reset");
 
-    // -- the other end: a trip at 24 is accepted, at 23 it is an error --
+    // ==== the other end: a trip at 24 is accepted, at 23 it is an error ====
     vcmp = vcmp_for(24);
-    convert(0.25, c, nd, e, p, n2, nclk);
-    check(p == 24 && !e && nd == 1 && c == 64, $sformatf("PRE_RD 24: PRE_RD %0d, code %0d, error %0b", p, c, e));
-    c_before = code;
+    convert(0.25, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+    check(p == 24 && !e && nd == 1 && c == 64 && !ovr, $sformatf("PRE_RD 24: PRE_RD %0d, code %0d, error %0b, overrange %0b", p, c, e, ovr));
+    c_before = code; cnt_before = count;
     vcmp = vcmp_for(23);
-    convert(0.25, c, nd, e, p, n2, nclk);
-    check(p == 23 && e && nd == 0 && c == c_before, $sformatf("PRE_RD 23: PRE_RD %0d, error %0b, done %0d", p, e, nd));
+    convert(0.25, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+    check(p == 23 && e && nd == 0 && c == c_before && cnt == cnt_before,
+          $sformatf("PRE_RD 23: PRE_RD %0d, error %0b, done %0d, count %0d (kept %0d)", p, e, nd, cnt, cnt_before));
     vcmp = 0.0;
 
-    // -- comparator stuck low: error, no code (not full scale) --
+    // ==== comparator stuck low: error, no code (not full scale) ====
     stuck = 1;
-    c_before = code;
-    convert(0.1, c, nd, e, p, n2, nclk);
-    check(e && nd == 0 && c == c_before, $sformatf("cmp stuck low: error %0b, done %0d, code %0d", e, nd, c));
-    // -- comparator stuck high: timeout, error, no code --
+    c_before = code; cnt_before = count;
+    convert(0.1, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+    check(e && nd == 0 && c == c_before && cnt == cnt_before && !ovr, $sformatf("cmp stuck low: error %0b, done %0d, code %0d, count %0d", e, nd, c, cnt));
+    // ==== comparator stuck high: timeout, error, no code ====
     stuck = 2;
-    convert(0.9, c, nd, e, p, n2, nclk);
-    check(e && nd == 0 && c == c_before && p == 73, $sformatf("cmp stuck high: error %0b, done %0d, PRE_RD %0d", e, nd, p));
+    convert(0.9, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+    check(e && nd == 0 && c == c_before && cnt == cnt_before && p == 73, $sformatf("cmp stuck high: error %0b, done %0d, PRE_RD %0d", e, nd, p));
+    // ==== and in test mode ====
+    convert(0.9, 1'b1, c, cnt, ovr, nd, e, p, n2, nclk);
+    check(e && nd == 0 && c == c_before && cnt == cnt_before && p == 73, $sformatf("cmp stuck high, test mode: error %0b, done %0d, PRE_RD %0d", e, nd, p));
     stuck = 0;
 
-    // -- the next start clears error and converts --
-    convert(0.5, c, nd, e, p, n2, nclk);
+    // ==== the next start clears error and converts ====
+    convert(0.5, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
     check(!e && nd == 1 && c == 128, $sformatf("after errors: code %0d, error %0b", c, e));
 
-    // -- a start while busy is ignored --
+    // ==== a start while busy is ignored ====
     vin = 0.75;
-    @(negedge clk) start = 1'b1;
+    @(negedge clk) begin start = 1'b1; test_mode = 1'b0; end
     @(posedge clk); #1 start = 1'b0;
     idle(200);
     @(negedge clk) start = 1'b1;    // mid-conversion
@@ -188,7 +344,7 @@ module rapdual_ctrl_tb;
     while (busy && nclk < 1000) begin @(posedge clk); #1; nclk++; if (done) nd++; end
     check(nd == 1 && code == 192 && !busy, $sformatf("start while busy: done %0d, code %0d", nd, code));
 
-    // -- back-to-back: start held high, three conversions of 0.25 V --
+    // ==== back-to-back: start held high, three conversions of 0.25 V ====
     vin = 0.25;
     nd = 0; nclk = 0;
     @(negedge clk) start = 1'b1;
@@ -196,31 +352,39 @@ module rapdual_ctrl_tb;
       @(posedge clk); #1; nclk++;
       if (done) begin
         nd++;
-        check(code == 64, $sformatf("back-to-back conversion %0d: code %0d", nd, code));
+        check(code == 64 && count == 224, $sformatf("back-to-back conversion %0d: code %0d, count %0d", nd, code, count));
       end
     end
     start = 1'b0;
     check(nd == 3, $sformatf("back-to-back: %0d conversions in %0d clocks", nd, nclk));
     while (busy) @(posedge clk);
 
-    // -- a long idle: held in reset throughout (checked every clock), then converts --
+    // ==== a long idle: held in reset throughout (checked every clock), then converts ====
     idle(600);
     check(vout < VCM + 1e-3 && vout > VCM - 1e-3, $sformatf("after 600 us idle: out %.4f V", vout));
-    convert(0.75, c, nd, e, p, n2, nclk);
+    convert(0.75, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
     check(!e && nd == 1 && c == 192, $sformatf("after a long idle: code %0d", c));
 
-    // -- rst_n mid-conversion: back to IDLE, no code --
-    c_before = code;
+    // ==== rst_n mid-conversion, between clock edges: back to IDLE at once, results cleared ====
+    vin = -0.2;                    // an overrange first, so that the clearing shows
+    convert(vin, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
     vin = 0.3;
-    @(negedge clk) start = 1'b1;
+    @(negedge clk) begin start = 1'b1; test_mode = 1'b1; end
     @(posedge clk); #1 start = 1'b0;
     idle(100);
     #200 rst_n = 1'b0;
+    #1;
+    check(at_reset_values(), $sformatf("rst_n mid-conversion: outputs %b at once (want the reset state)", outs));
     #1000;
-    check(!busy && sel_gnd && rst_int && !done && code == 0, "rst_n mid-conversion: idle in reset, code cleared");
+    check(!busy && sel_gnd && rst_int && !done && code == 0 && count == 0 && !overrange,
+          "rst_n mid-conversion: idle in reset, results cleared");
     rst_n = 1'b1;
     idle(5);
+    // test mode was cleared by rst_n: a start with test_mode low converts vin
+    convert(0.25, 1'b0, c, cnt, ovr, nd, e, p, n2, nclk);
+    check_result("after rst_n, vin 0.250 V", 0.25, 1'b0, c, cnt, ovr, nd, e, n2);
 
+    check(xevents == 0, $sformatf("whole run: %0d events with an unknown output", xevents));
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -1,0 +1,213 @@
+"""Short tests of the INL/DNL code (model/inldnl.py) and of the model's sequence
+(model/rapdual_model.py) on an ideal integrator. Capture files: tests/cases/ (written by
+tests/cases/make_cases.py)."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+
+import inldnl                      # noqa: E402
+import rapdual_model as rm         # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+LSB = inldnl.LSB
+T0 = inldnl.ideal_transitions()
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# ---- DNL and INL from transitions ----
+
+def test_ideal_is_zero():
+    r = inldnl.analyse(T0)
+    assert r["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert r["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert r["offset_lsb"] == pytest.approx(0, abs=1e-9)
+    assert r["gain_err_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_missing_code_dnl_is_minus_one():
+    t = T0.copy()
+    t[99] = t[100]                 # T(100) = T(101): code 100 has no width, 99 two
+    r = inldnl.analyse(t)
+    assert r["dnl"][99] == -1.0    # DNL(100), exactly
+    assert r["dnl"][98] == pytest.approx(1.0, abs=1e-9)    # DNL(99)
+    assert r["dnl_lsb"] == -1.0    # the tie goes to the missing code
+
+
+def test_missing_code_from_capture():
+    r = inldnl.analyse_capture(case("missing_code.csv"))
+    # code 100's inputs read 101: T(100) = T(101), code 101 is two steps wide
+    assert r["dnl"][99] == -1.0
+    assert r["dnl"][98] == pytest.approx(0, abs=1e-9)
+    assert r["dnl"][100] == pytest.approx(1.0, abs=1e-9)
+    assert r["dnl_lsb"] == -1.0
+
+
+def test_dnl_index_is_the_code_after_the_transition():
+    # T(51) 0.3 LSB late: code 50 is 0.3 LSB wide, code 51 0.3 narrow
+    t = T0.copy()
+    t[50] += 0.3 * LSB
+    r = inldnl.analyse(t)
+    assert r["dnl"][49] == pytest.approx(0.3, abs=1e-9)    # DNL(50)
+    assert r["dnl"][50] == pytest.approx(-0.3, abs=1e-9)   # DNL(51)
+    assert r["inl"][50] == pytest.approx(0.3, abs=1e-9)    # INL(51): late is positive
+    assert r["inl_lsb"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_inl_is_from_the_terminal_line():
+    # a bow of 0.8 LSB at mid-scale on top of an offset and a gain error: the terminal line
+    # takes the offset and gain out, the bow stays
+    k = np.arange(1, 256)
+    bow = 0.8 * LSB * (1 - ((k - 128) / 127) ** 2)
+    t = 1.02 * T0 + 1.5 * LSB + bow
+    r = inldnl.analyse(t)
+    # the line's step is 1.02 LSB, so the bow reads 0.8/1.02 LSB
+    assert r["inl_lsb"] == pytest.approx(0.8 / 1.02, abs=1e-9)
+
+
+# ---- offset and gain error signs ----
+
+def test_offset_sign_from_capture():
+    # every transition 0.25 LSB early: the converter reads high, offset +0.25
+    r = inldnl.analyse_capture(case("offset.csv"))
+    assert r["offset_lsb"] == pytest.approx(0.25, abs=1e-9)
+    assert r["gain_err_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [0.4, -0.4])
+def test_offset_sign(shift):
+    r = inldnl.analyse(T0 + shift * LSB)          # late transitions read low
+    assert r["offset_lsb"] == pytest.approx(-shift, abs=1e-9)
+
+
+def test_gain_error_sign():
+    # span 1 % short: gain high, +2.54 LSB over the 254 LSB between T(1) and T(255)
+    t = T0[0] + 0.99 * (T0 - T0[0])
+    r = inldnl.analyse(t)
+    assert r["gain_err_lsb"] == pytest.approx(2.54, abs=1e-9)
+    assert r["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+# ---- the worst signed pick ----
+
+@pytest.mark.parametrize("x, want", [
+    ([0.3, -0.5], -0.5), ([-0.5, 0.3], -0.5),
+    ([0.5, -0.3], 0.5), ([-0.3, 0.5], 0.5),
+    ([np.nan, -0.2, 0.1], -0.2), ([1.0, -1.0], -1.0), ([-1.0, 1.0], -1.0),
+])
+def test_worst_pick(x, want):
+    assert inldnl.worst(x) == want
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_worst_dnl_both_orders(wide_first):
+    # one code 0.4 LSB wide and another 0.6 LSB narrow, in either order along the scale
+    t = T0.copy()
+    a, b = (60, 180) if wide_first else (180, 60)
+    t[a:] += 0.4 * LSB             # code a is wide
+    t[b:] -= 0.6 * LSB             # code b is narrow
+    r = inldnl.analyse(t)
+    # the line through the ends has a step of (254 - 0.2)/254 LSB
+    q = (254 - 0.2) / 254
+    assert r["dnl_lsb"] == pytest.approx(0.4 / q - 1, abs=1e-9)         # -0.5996
+    assert max(r["dnl"]) == pytest.approx(1.4 / q - 1, abs=1e-9)        # +0.4011
+
+
+# ---- captures that can't be read ----
+
+def test_truncated_capture_fails():
+    with pytest.raises(inldnl.CaptureError, match="truncated"):
+        inldnl.read_capture(case("truncated.csv"))
+
+
+def test_garbled_capture_fails():
+    with pytest.raises(inldnl.CaptureError, match=r"garbled.*1o7"):
+        inldnl.read_capture(case("garbled.csv"))
+
+
+def test_capture_without_end_line_fails(tmp_path):
+    text = open(case("ideal.csv")).read()
+    p = tmp_path / "no_end.csv"
+    p.write_text(text[:text.index("# end")])       # whole rows, end line lost
+    with pytest.raises(inldnl.CaptureError, match="truncated"):
+        inldnl.read_capture(str(p))
+
+
+def test_capture_row_count_checked(tmp_path):
+    lines = open(case("ideal.csv")).read().split("\n")
+    del lines[500]                                  # a row lost in the middle
+    p = tmp_path / "short.csv"
+    p.write_text("\n".join(lines))
+    with pytest.raises(inldnl.CaptureError, match="truncated"):
+        inldnl.read_capture(str(p))
+
+
+def test_ideal_capture_reads():
+    vin, code = inldnl.read_capture(case("ideal.csv"))
+    assert vin.size == 4 * 256 + 16
+    r = inldnl.analyse(inldnl.transitions_from_sweep(vin, code))
+    # each transition lies halfway between two of the sweep's points: found exactly
+    assert r["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert r["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert r["offset_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+# ---- the model's sequence on an ideal integrator ----
+
+def test_model_ideal_codes():
+    p = rm.ideal_params()
+    code, n2, pre = rm.convert(p, [0.0, 0.25, 0.75, 0.996])
+    assert code.tolist() == [0, 64, 192, 255]
+    assert n2.tolist() == [288, 224, 96, 33]
+
+
+def test_model_comparator_offset_cancels():
+    # a 3 mV trip offset and a late comparator move PRE_RD, not the code
+    p = rm.ideal_params()
+    base = rm.convert(p, [0.25, 0.75])
+    p.v_cmp = 3e-3
+    moved = rm.convert(p, [0.25, 0.75])
+    assert moved[0].tolist() == base[0].tolist()
+    assert moved[2][0] != base[2][0]
+
+
+def test_model_leak_rising_with_out_reads_high_at_low_vin():
+    # a current into vg that grows with out above vcm (2 nA per 100 mV) takes charge from
+    # the run-up and the run-down alike: N2 is short by about the charge over 25 fC a count.
+    # At 0.1 V out peaks 0.22 V above vcm: about 2.4 nA on average over the 330 us above
+    # vcm, 32 counts high; at 0.9 V (peak 48 mV) about 0.5 nA over 186 us, 3.6 counts.
+    p = rm.ideal_params()
+    p.leak_out_grid = np.array([0.0, 1.125, 2.2])
+    p.leak_i = np.array([0.0, 0.0, 2e-9 * (2.2 - 1.125) / 0.1])
+    code = rm.convert(p, [0.1, 0.9])[0]
+    ideal = rm.convert(rm.ideal_params(), [0.1, 0.9])[0]
+    high = code - ideal
+    assert 25 <= high[0] <= 40
+    assert 2 <= high[1] <= 5
+
+
+def test_model_sweep_ideal_transitions():
+    # the ideal integrator decides half a clock after the trip: T(k) = (k - 0.5) LSB exactly
+    t, _ = rm.transitions(rm.ideal_params())
+    assert np.max(np.abs(t / LSB - (np.arange(1, 256) - 0.5))) < 1e-5
+    r = inldnl.analyse(t)
+    assert abs(r["inl_lsb"]) < 1e-5 and abs(r["dnl_lsb"]) < 1e-5
+
+
+def test_model_opamp_offset_gain_sign():
+    # vg 2 mV above vcm: run-up (vg - vin)/R, run-down (vrefp - vg)/R, so
+    # N2 = 128 (vg - vin)/(0.5 V - 2 mV): the span T(255) - T(1) is 0.4 % short of 254 LSB,
+    # a gain error of +1.016 LSB (gain high); the transfer stays straight
+    p = rm.ideal_params()
+    p.vg_of_vx = p.vg_of_vx + 2e-3
+    r = inldnl.analyse(rm.transitions(p)[0])
+    assert r["gain_err_lsb"] == pytest.approx(254 * 0.004, abs=0.01)
+    assert abs(r["inl_lsb"]) < 0.01 and abs(r["dnl_lsb"]) < 0.01

@@ -23,13 +23,15 @@ SystemVerilog (`rtl/`), and the benches are plain ngspice decks (`benches/`).
  core = bias (beta multiplier, ib_op / ib_cmp) + opamp (current-buffer Miller) + comparator
         (preamp, StrongARM, SR latch)
 
- logic (rtl/rapdual_ctrl.sv): clk rst_n start cmp ──► sel_in sel_gnd sel_ref rst_int
-                                                       code[7:0] done busy error
+ logic (rtl/rapdual_ctrl.sv): clk rst_n start test_mode cmp ──► sel_in sel_gnd sel_ref rst_int
+                                       code[7:0] count[8:0] done busy overrange error
 ```
 
 Sequence, one clock each count: IDLE (reset held) → START 1 → RESET 2 → GND_INT 24 →
 PRE_RD to the comparator trip (24 to 72, else error) → RUN_UP 128 on vin → RUN_DOWN N2 on
-vrefp (cut at 321) → DONE, code = clamp(288 − N2, 0, 255).
+vrefp (cut at 321) → DONE, code = clamp(288 − N2, 0, 255), count = N2, overrange = (N2 > 320).
+In test mode (test_mode sampled with start) the run-up integrates vss instead of vin, and
+count is the converter's zero-input count, ideally 288.
 
 ## Results
 
@@ -124,7 +126,9 @@ fault) and the converter with that core extracted (`signoff/rapdual.toml`). `mak
 doc/core-layout.png` redraws the layout picture (KLayout's Python module, `$PYTHON_EXE`).
 
 Tools the project needs: ngspice (with XSPICE `d_cosim` and Icarus Verilog's `ivlng.so`),
-Icarus Verilog, Magic with the kit's set-up, GNU make, the SKY130A kit under `$PDK_ROOT`, and
+Icarus Verilog, Magic with the kit's set-up, GNU make, the SKY130A kit under `$PDK_ROOT`,
+OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), Python 3 with
+numpy, scipy, matplotlib and pytest (`.ci/run` installs the four from PyPI when missing), and
 **`signoff`**, the sign-off command that judges the project (`signoff run signoff/core.toml`,
 `signoff run signoff/rapdual.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
 is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
@@ -141,9 +145,12 @@ hand, outside CI: `signoff sim signoff/crossings.toml BENCH --corner NAME` (note
 | `netlist/` | one subcircuit a file: `bias`, `opamp`, `comparator`, `inmux`, `rstsw`, `rint`, `cint`; parents `core`, `rapdual` |
 | `layout/` | `core.tcl`, the Magic script that draws `core` from the kit's device generators; `core_png.py`, which makes `doc/core-layout.png` |
 | `rtl/` | `rapdual_ctrl.sv` (the conversion control), `rapdual_cosim.sv` (its one-vector wrapper for d_cosim) |
-| `tb/` | the logic's bench (behavioural integrator and comparator) |
+| `tb/` | the logic's self-checking bench (behavioural integrator and comparator, reset test), and the routed netlist's gate-level bench for the flow's power |
+| `flow/` | the logic through the kit's stock OpenROAD flow for sky130hd (`run.sh`, `config.mk`, constraints, timing and power report) |
 | `benches/` | ngspice decks, one per bench of `signoff/rapdual.toml` and `signoff/core.toml` |
 | `signoff/` | the sign-off configurations (`rapdual.toml`, `core.toml`; `crossings.toml`, run by hand), the locked limits, the pending list |
+| `model/` | the converter's model (`rapdual_model.py`, clock by clock, with gain, offset, leakage, comparator, injection and a noise estimate), its INL/DNL code (`inldnl.py`) and its sign-off bench (`bench.py`, bench `model`: each corner's parameters from that corner's transistors, core extracted) |
+| `tests/` | the INL/DNL code's short tests (pytest, `test_inldnl.py`), their capture files (`cases/`, written by `cases/make_cases.py`) |
 | `tests/faults/` | planted faults, patches that the sign-off applies to a copy |
 | `notes/` | design notes per block, design failures (cause and fix), the review table |
 | `doc/` | design review cases, the core's layout picture |

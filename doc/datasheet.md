@@ -1,0 +1,296 @@
+# Rapdual: 8-bit dual-slope housekeeping ADC, SKY130 (datasheet draft)
+
+Engineering notes, draft. The results tables below are generated from a sign-off run by
+`tools/datasheet_tables.py`; the plots by `doc/plots.py`. Each figure says what it judged:
+**model** (the Python model, with parameters from that corner's transistors), **schematic**
+(the block's hand-written netlist alone), **core extracted** (Magic's extraction of the drawn
+core, capacitance only, with the undrawn cells as schematics) or **logic** (the SystemVerilog
+bench, or the routed logic from its flow).
+
+## What it is
+
+Rapdual converts a divided battery or rail voltage of 0 to 0.996 V into an 8-bit code
+(LSB 1/256 V = 3.906 mV, codes clamped at 0 and 255) for a power-management chip's
+housekeeping. It is a dual-slope converter: an active RC integrator (20 MΩ res_xhigh_po,
+30 pF cap_mim_m3_1, RC 600 µs nominal) about a common mode of 1.125 V, run up on the input
+for 128 clocks and run down against a 1.625 V reference until a clocked comparator trips.
+The run-down count N2 = 288 − 256·vin gives the code, 288 − N2. A run-down to the trip
+before the run-up cancels the comparator's offset and delay and the logic's one-clock
+latency. One conversion takes at most 550 clocks of a 1 MHz clock (0.55 ms).
+
+Blocks: a self-biased beta-multiplier bias on res_high_po with its start-up; a two-stage
+op-amp (NMOS input pair, Miller compensation through a common-gate current buffer); a
+preamplified StrongARM comparator with an SR latch; an input multiplexer of three
+transmission gates; a reset T-switch across the capacitor; the conversion control in
+synthesisable SystemVerilog. Bias, op-amp and comparator form the drawn `core`
+(doc/core-layout.png); its extraction is what the converter's benches simulate.
+
+```
+ vin ──┐      inmux (3 TGs)        rint 20 MΩ          cint 30 pF
+ vss ──┼──[sel_in|sel_gnd|sel_ref]──rfar──/\/\/──vg──┬──||───┬── out ──┬─> comparator inp
+ vrefp ┘                                            │  top  bot        │       inn <── vcm
+                                                    ├──[rstsw]─────────┤   clk ─┘   │
+                                    vcm ── opamp inp│  opamp inn = vg   │            cmp
+                                                    └── opamp ──────────┘            │
+ bias ── ib_op ─> opamp, ib_cmp ─> comparator                                        v
+ logic (SystemVerilog): clk rst_n start test_mode cmp ──> sel_* rst_int code count done ...
+```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdd | supply | analog and logic | 1.8 V (1.7 to 1.9 V) |
+| vss | supply | | ground |
+| vin | analog in | | input, 0 to 0.996 V, source impedance at most 10 kΩ |
+| vrefp | analog in | | run-down reference, 1.625 V (a bench source; about 25 nA, not counted in power) |
+| vcm | analog in | | integrator common mode and comparator threshold, 1.125 V (a bench source) |
+| clk | digital in | logic, comparator | 1 MHz conversion clock; the comparator decides on the falling edge, the logic samples on the rising edge |
+| rst_n | digital in | logic | asynchronous reset, active low; the integrator is held in reset (IDLE) |
+| start | digital in | logic | sampled on a rising edge in IDLE; starts a conversion |
+| test_mode | digital in | logic | sampled with start: the run-up integrates vss whatever vin is; `count` then reads the zero-input count, ideally 288 |
+| code[7:0] | digital out | logic | clamp(288 − N2, 0, 255), valid from `done` until the next conversion's result |
+| count[8:0] | digital out | logic | the raw run-down count N2, 1 to 321 (321: cut) |
+| done | digital out | logic | high for the DONE clock of a valid conversion |
+| busy | digital out | logic | high from START to DONE |
+| overrange | digital out | logic | N2 passed 320 counts (input below zero): the run-down was cut |
+| error | digital out | logic | PRE_RD tripped before 24 clocks or timed out at 73 (comparator stuck); no code; held until the next start |
+
+Inside the converter, between the analog part (`netlist/rapdual.spice`) and the logic
+(`rtl/rapdual_ctrl.sv`): sel_in, sel_gnd, sel_ref (the multiplexer's selects), rst_int (the
+reset switch) and cmp (the comparator's output).
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Supply vdd | 1.7 | 1.8 | 1.9 | V | single supply |
+| Temperature | −40 | 27 | 105 | °C | |
+| Input vin | 0 | | 0.996 | V | below 0: code 0 (overrange past N2 = 320); above 0.996 V: code 255 |
+| Source impedance | | | 10 | kΩ | the benches drive vin through 10 kΩ |
+| vcm | | 1.125 | | V | bench source |
+| vrefp | | 1.625 | | V | bench source |
+| Clock | | 1 | | MHz | one count a clock; the benches drive it through 1 kΩ with 3 ns edges |
+| Conversion time | | | 550 | clocks | any input; zero input is the longest in range (row conversion_time) |
+
+Corners of the sign-off (the specification's locked corners). RC is the integrator's time
+constant with rint's restored temperature coefficient (bench rc_value, row rc_time_constant);
+the project's own row for it (454..769 us) is missed and pending, and the sequence is held at
+both ends of the RC range by the rows out_peak and pre_rd_mismatch.
+
+<!-- DATASHEET-CORNERS begin -->
+<!-- generated by tools/datasheet_tables.py; do not edit -->
+From signoff sim runs of 2026-12-25, not a sign-off run: convert at vin = 0.25 and 0.75 V and in test mode (vin = 0.5 V, tm = 1) at the five corners (12:51 to 13:19 UTC); opamp_ac (12:40); rc_value, bias_op, opamp_ol, cmp_tran (13:09); the logic's flow (12:52) (`build/tester/corners_code/spec/values.csv`, `build/tester/corners_tm/spec/values.csv`, `build/tester/ac5/spec/values.csv`, `build/tester/blocks/spec/values.csv`, `build/logic/flow/spec/values.csv`).
+
+| Corner | Process | vdd (V) | Temperature (C) | res, cap | vcm, vrefp (V) | RC (us), rc_value, schematic | Stresses |
+|---|---|---|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | nominal, nominal | 1.125, 1.625 | 596.9 |  |
+| ss_cold | ss | 1.7 | -40 | high, high | 1.125, 1.625 | 915.0 | slowest devices, least headroom, the longest PRE_RD |
+| ff_hot | ff | 1.9 | 105 | low, low | 1.125, 1.625 | 374.9 | most leakage and current, the largest swing |
+| sf_cold | sf | 1.7 | -40 | low, low | 1.125, 1.625 | 524.0 | fast NMOS, slow PMOS: the op-amp pair's headroom |
+| ff_hot_low | ff | 1.7 | 105 | low, low | 1.125, 1.625 | 374.9 | the largest swing at the lowest supply |
+<!-- DATASHEET-CORNERS end -->
+
+## Conversion sequence
+
+One count is one clock (1 µs). Select lines change on the rising edge; the switch cells make
+their own break-before-make.
+
+| Phase | Clocks | rfar | rst_int | What happens |
+|---|---|---|---|---|
+| IDLE | until start | vss | 1 | integrator held in reset |
+| START | 1 | vss | 0 | start sampled |
+| RESET | 2 | vss | 1 | cint discharged, out = vg = vcm + Vos |
+| GND_INT | 24 | vss | 0 | out rises 24·vcm/RC (30 to 72 mV over the corners) |
+| PRE_RD | to the trip, 24 to 72 | vrefp | 0 | run down to the comparator's trip; < 24 or 73 is an error, no code |
+| RUN_UP | 128 | vin (vss in test mode) | 0 | out rises by 128 µs·(vcm − vin)/RC |
+| RUN_DOWN | N2 to the trip, ≤ 321 | vrefp | 0 | N2 = 288 − 256·vin; past 320: overrange |
+| DONE | 1 | vss | 1 | code = clamp(288 − N2, 0, 255), done high |
+
+Both run-downs end on the same sampled trip with the same slope, so the comparator's offset
+and delay and the one-clock sampling latency cancel. The residue of PRE_RD (0 to 1 count)
+carries into RUN_DOWN: code = 256·vin − ceil(δ − ε) for an analog error of δ counts. Errors
+that do not cancel, in counts per volt at the virtual ground: 448 at 0.75 V, 704 at 0.25 V,
+832 at zero input. The largest is the reset switch's leakage into the virtual ground when hot.
+
+![Integrator over one conversion](integrator-tt.png)
+
+*The integrator's output and virtual ground over one conversion at 0.75 V, tt, core extracted,
+logic in d_cosim (bench convert, file convert_wave.txt of the run named in the picture's
+caption), with the phases shaded from the select lines.*
+
+## Results per corner
+
+The rows of the sign-off configuration (`signoff/rapdual.toml`, with the specification's
+locked rows), each at the corners it names. A row with an `at` runs at those points (e.g.
+vin = 0.75 V); a mismatch row gives its statistic over fixed seeds. "Netlist" says what was
+simulated: benches that include the drawn core simulate its extraction, with the cells not
+drawn (rint, cint, inmux, rstsw) as schematics. "not run": no value in the runs named above
+the table; "-": the row does not run at that corner.
+
+<!-- DATASHEET-RESULTS begin -->
+<!-- generated by tools/datasheet_tables.py; do not edit -->
+From signoff sim runs of 2026-12-25, not a sign-off run: convert at vin = 0.25 and 0.75 V and in test mode (vin = 0.5 V, tm = 1) at the five corners (12:51 to 13:19 UTC); opamp_ac (12:40); rc_value, bias_op, opamp_ol, cmp_tran (13:09); the logic's flow (12:52) (`build/tester/corners_code/spec/values.csv`, `build/tester/corners_tm/spec/values.csv`, `build/tester/ac5/spec/values.csv`, `build/tester/blocks/spec/values.csv`, `build/logic/flow/spec/values.csv`).
+
+The specification's rows (locked):
+
+| Row | Figure | Limit | Netlist | tt | ss_cold | ff_hot | sf_cold | ff_hot_low |
+|---|---|---|---|---|---|---|---|---|
+| open_loop_gain | opamp_ac.gain_db: op-amp open-loop DC gain, core extracted | >= 66 dB | core extracted | 98.52 | 96.47 | 99.41 | 92.88 | 97.75 |
+| phase_margin | opamp_ac.pm_deg: follower loop, loaded by the comparator and the integrating capacitor's bottom plate, core extracted | >= 60 deg | core extracted | 76.45 | 79.75 | 73.97 | 66.29 | 73.72 |
+| follower_peaking (stretch) | opamp_ac.peaking_db: closed-loop follower peaking, core extracted | <= 0.5 dB | core extracted | 0 | 0 | 0 | 0 | 0 |
+| bias_startup | bias_startup.iref_ratio: bias current after a supply ramp from 0 V over its current when forced into its operating state | 0.99 .. 1.01 | core extracted | not run | not run | not run | not run | not run |
+| convert_075 | convert.code_err_lsb: code minus 256*vin at 0.75 V, logic in d_cosim, core extracted, before trim | +-2 LSB | core extracted | 0 | 0 | 0 | 0 | 0 |
+| convert_025 | convert.code_err_lsb: code minus 256*vin at 0.25 V, logic in d_cosim, core extracted, before trim | +-2 LSB | core extracted | 0 | - | - | - | - |
+| conversion_time | convert.conv_us: start to result at zero input, the longest in-range conversion, 1 MHz clock | <= 550 us | core extracted | not run | not run | not run | not run | not run |
+| power | convert.power_uw: average supply power over one conversion, transistors | <= 25 uW | core extracted | 6.585 | - | - | - | - |
+| opamp_offset | opamp_offset.vos_mv: op-amp input offset, \|mean\| + 3 sigma over fixed-seed mismatch, schematic, before trim | +-7 mV (3sigma, 100 samples) | schematic | not run | - | - | - | - |
+| model_inl | model.inl_lsb: model INL over every code, worst code, parameters from this corner's transistors | +-1 LSB | model | not run | not run | not run | not run | not run |
+| model_dnl | model.dnl_lsb: model DNL over every code, worst code | +-0.5 LSB | model | not run | not run | not run | not run | not run |
+| model_agreement | model.vs_transistors_lsb: model code minus transistor code at 0.75 V | +-1 LSB | model | not run | not run | not run | not run | not run |
+| model_inl_tight (stretch) | model.inl_lsb: model INL over every code, stretch bound | +-0.5 LSB | model | not run | not run | not run | not run | not run |
+| logic_bench | logic.failures: failed checks of the conversion control's self-checking bench, reset test with no unknown output included | <= 0 | logic (RTL bench) | not run | - | - | - | - |
+| logic_setup_slack | flow.setup_slack_ns: worst setup slack of the routed conversion control, slow and fast corners, 5% derate | >= 0 ns | logic (routed) | 97.86 | - | - | - | - |
+| logic_hold_slack | flow.hold_slack_ns: worst hold slack of the routed conversion control, slow and fast corners, 5% derate | >= 0 ns | logic (routed) | 0.159 | - | - | - | - |
+| logic_route_violations | flow.violations: violations left after detailed routing of the conversion control | <= 0 | logic (routed) | 0 | - | - | - | - |
+
+The project's own rows (block budgets and design margins):
+
+| Row | Figure | Limit | Netlist | tt | ss_cold | ff_hot | sf_cold | ff_hot_low |
+|---|---|---|---|---|---|---|---|---|
+| bias_supply | bias_op.bias_supply_ua: bias cell supply current with both outputs loaded | <= 1.5 uA | schematic | 0.9752 | 0.7034 | 1.345 | 0.9186 | 1.326 |
+| bias_line | bias_op.ib_line_pct: largest change of either bias output over vdd 1.7..1.9 V, of its value at 1.8 V | <= 5 % | schematic | 0.9324 | 1.196 | 0.7568 | 1.188 | 0.7568 |
+| opamp_supply | opamp_ol.opamp_supply_ua: op-amp supply current, out at vcm | <= 4 uA | schematic | 1.695 | 1.22 | 2.34 | 1.593 | 2.304 |
+| opamp_swing_high | opamp_ol.swing_hi_v: highest out with the op-amp's DC gain at or above 66 dB (the run-up peaks near 1.51 V at RC 375 us) | >= 1.52 V | schematic | 1.715 | 1.625 | 1.75 | 1.61 | 1.605 |
+| opamp_swing_low | opamp_ol.swing_lo_v: lowest out with the op-amp's DC gain at or above 66 dB | <= 1.05 V | schematic | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| opamp_gain_over_swing | opamp_ol.gain_min_db: smallest op-amp DC gain with out anywhere in 1.05..1.52 V | >= 66 dB | schematic | 91.11 | 86.07 | 93.14 | 82.39 | 84.02 |
+| opamp_pair_vds | opamp_ol.pair_vds_v: op-amp input pair's drain-source voltage (o1 - tail), out at vcm: its headroom out of triode | >= 0.1 V | schematic | 0.4232 | 0.229 | 0.6308 | 0.1608 | 0.4315 |
+| opamp_offset_budget | opamp_offset.vos_mv: op-amp offset, \|mean\| + 3 sigma, within the 5.5 mV that keeps PRE_RD under its timeout at RC 915 us | +-5.5 mV (3sigma, 100 samples) | schematic | not run | - | - | - | - |
+| phase_margin_aim (stretch) | opamp_ac.pm_deg: follower loop phase margin, the design's aim above the 60 deg row | >= 65 deg | core extracted | 76.45 | 79.75 | 73.97 | 66.29 | 73.72 |
+| cmp_decisions | cmp_tran.cmp_errors: wrong decisions, from +-1 mV to the ends of the integrator's swing (1.05 V, 1.52 V) | <= 0 | schematic | 0 | 0 | 0 | 0 | 0 |
+| cmp_delay | cmp_tran.cmp_delay_ns: falling clock edge to out, of the half clock (500 ns) the logic leaves it | <= 100 ns | schematic | 2.121 | 3.19 | 1.608 | 3.087 | 1.968 |
+| cmp_supply | cmp_tran.cmp_supply_ua: comparator average supply current, clocked at 1 MHz | <= 1.5 uA | schematic | 0.8964 | 0.6715 | 1.205 | 0.8345 | 1.158 |
+| cmp_offset | cmp_offset.cmp_vos_mv: comparator input offset, \|mean\| + 3 sigma over fixed-seed mismatch | +-5 mV (3sigma, 30 samples) | schematic | not run | - | - | - | - |
+| inmux_ron | sw_ron.inmux_ron_kohm: input multiplexer on-resistance, worst over 0..1.625 V at the integrating current | <= 20 kOhm | schematic | not run | not run | not run | not run | not run |
+| rstsw_ron | sw_ron.rstsw_ron_kohm: reset switch on-resistance at vcm | <= 20 kOhm | schematic | not run | not run | not run | not run | not run |
+| inmux_break_before_make | sw_ron.inmux_bbm_ns: smallest gap between one channel off and the next on (negative: overlap) | >= 0 ns | schematic | not run | not run | not run | not run | not run |
+| inmux_runup_error | sw_ron.inmux_runup_err_mv: error at rfar in the run-up, vin 0.75 V through 10 kOhm: off-channel leakage and drops (0.5 mV is 0.13 LSB) | +-0.5 mV | schematic | not run | not run | not run | not run | not run |
+| inmux_rundown_error | sw_ron.inmux_rundown_err_mv: error at rfar in the run-down against vrefp: the off input channel's leakage through the reference switch | +-0.5 mV | schematic | not run | not run | not run | not run | not run |
+| rstsw_leakage | rstsw_leak.rstsw_leak_pa: open reset switch leakage into the virtual ground, out at 1.05 V and 1.50 V | <= 25 pA | schematic | not run | not run | not run | not run | not run |
+| rc_time_constant | rc_value.rc_us: rint times cint, within the range the sequence is built for | 454 .. 769 us | schematic | 596.9 | 915 | 374.9 | 524 | 374.9 |
+| rint_tempco_cold | rc_value.rint_cold_pct: rint from 27 C to -40 C: the kit's res_xhigh_po coefficient, which ngspice drops and rint restores (+16.8..+18.8 % over the res corners) | 15 .. 21 % | schematic | 17.78 | 18.79 | 16.76 | 16.76 | 16.76 |
+| rint_tempco_hot | rc_value.rint_hot_pct: rint from 27 C to 105 C: the kit's res_xhigh_po coefficient, restored (-16.5..-18.8 % over the res corners) | -21 .. -15 % | schematic | -17.63 | -18.81 | -16.45 | -16.45 | -16.45 |
+| rint_noise | rc_value.rint_noise_ratio: rint's noise over a plain resistor's thermal noise (the kit's body alone is noiseless) | 0.9 .. 1.1 | schematic | 1 | 1.001 | 1 | 1.001 | 1 |
+| test_mode_count | convert.count: raw count in test mode (input tied to ground, vin at 0.5 V ignored), ideally 288 | 286 .. 290 | core extracted | not run | - | - | - | - |
+| logic_power | flow.power_uw: the routed logic's power converting 0.75 V back to back, the logic's share of the power budget | <= 3 uW | logic (routed) | not run | - | - | - | - |
+| pre_rd_mismatch | convert.pre_rd: PRE_RD clocks at zero input over mismatch, one under the 73-clock timeout | <= 72 | core extracted | - | not run | - | - | - |
+| out_peak | convert.out_peak_v: highest integrator output over a zero-input conversion, within the op-amp's swing | <= 1.52 V | core extracted | not run | not run | not run | not run | not run |
+<!-- DATASHEET-RESULTS end -->
+
+### Transfer, INL and DNL (model)
+
+![Transfer error, DNL and INL per corner](transfer-inl-dnl.png)
+
+*The model's code transitions per corner, with its parameters (gain, offset, leakage,
+comparator offset and delay, injection, noise) taken from that corner's transistors
+(bench model, file model_transitions.csv). Top: the transition into code k, 256·T(k) − k in
+LSB; an ideal converter's lies in (−1, 0], set by the PRE_RD residue. INL is terminal-based
+(IEEE Std 1241); the legends give each corner's signed worst value. The caption in the
+picture names the run.*
+
+### Integrator op-amp loop
+
+![Op-amp follower loop gain and phase](opamp-loop.png)
+
+*Loop gain of the op-amp as a follower, loaded by the comparator and cint's bottom plate,
+core extracted (bench opamp_ac, file opamp_ac_loop.txt); dots mark the unity-gain frequency,
+and the legend gives each corner's DC loop gain, unity-gain frequency and phase margin, read
+from the same curves. The caption in the picture names the run.*
+
+## Power
+
+The specification's 25 µW covers the whole converter converting, at tt. The analog part's
+power is the `power` row (convert.power_uw: the supply's average over one conversion of
+0.75 V, transistors with the core extracted); the logic's comes from its flow (flow.power_uw,
+the routed logic). The blocks' rows (each block's schematic alone) show where the analog power
+goes; their sum leaves out the switches' drivers and the comparator's activity in the
+converter.
+
+<!-- DATASHEET-POWER begin -->
+<!-- generated by tools/datasheet_tables.py; do not edit -->
+From signoff sim runs of 2026-12-25, not a sign-off run: convert at vin = 0.25 and 0.75 V and in test mode (vin = 0.5 V, tm = 1) at the five corners (12:51 to 13:19 UTC); opamp_ac (12:40); rc_value, bias_op, opamp_ol, cmp_tran (13:09); the logic's flow (12:52) (`build/tester/corners_code/spec/values.csv`, `build/tester/corners_tm/spec/values.csv`, `build/tester/ac5/spec/values.csv`, `build/tester/blocks/spec/values.csv`, `build/logic/flow/spec/values.csv`). At tt (1.8 V, 27 C); block currents times 1.8 V.
+
+| Block | Figure | Netlist | Current (uA) | Power (uW) |
+|---|---|---|---|---|
+| bias | bias_op.bias_supply_ua | schematic, block alone | 0.9752 | 1.76 |
+| op-amp | opamp_ol.opamp_supply_ua | schematic, block alone | 1.695 | 3.05 |
+| comparator (clocked at 1 MHz) | cmp_tran.cmp_supply_ua | schematic, block alone | 0.8964 | 1.61 |
+| sum of the three blocks | | | | 6.42 |
+| analog part, converting 0.75 V (blocks, switches, rint, cint) | convert.power_uw | core extracted, rest schematic | | 6.59 |
+| conversion control (logic) | flow.power_uw (the flow's log build/logic/flow/spec/flow/tt/command.log) | logic (routed) | | 2.99 |
+| **whole converter** | convert.power_uw + flow.power_uw | | | **9.58** (limit 25) |
+<!-- DATASHEET-POWER end -->
+
+## Production test
+
+`make tester` replays the production sequence on transistors at each of the five corners,
+one conversion of the bench `convert` (core extracted, logic in d_cosim, vin through 10 kΩ)
+per step, in this order:
+
+| Step | Pins | Read | Ideal | Window |
+|---|---|---|---|---|
+| zero | test_mode = 1, vin held at 0.5 V | count | 288 | the corner's result ±1, within 286..290 |
+| v025 | test_mode = 0, vin = 0.25 V | code | 64 | the corner's result ±1, within 62..66 |
+| v075 | test_mode = 0, vin = 0.75 V | code | 192 | the corner's result ±1, within 190..194 |
+
+vin stays at 0.5 V in the zero step so that a test mode that failed to tie the run-up to ground
+would read about 160 counts. A step passes only if the conversion runs, prints its figure, the
+logic flags neither error nor overrange, and the figure lies in its window. The windows
+(`tester/windows.csv`) are generated by `tester/make_windows.py` from a run's corner results
+(normally the sign-off run): the ±1 count guard band is the PRE_RD residue carried into the
+run-down, which moves the result by one count for a change of analog error smaller than one
+count; each window is cut to ±2 of the ideal, the specification's bound. Where a corner has no
+test-mode count, its zero-input run-down count n2 (vin = 0, test_mode = 0, the conversion the
+sign-off makes at every corner) stands in; the file says so. The specification bounds 0.25 V
+at tt only; the tester holds every corner to the same ±2, inside the error budget's 1.6 counts
+there.
+
+The windows judge the simulated corners without mismatch. On silicon the zero-input count also
+carries the op-amp's offset (832 counts/V: the 7 mV |mean| + 3σ bound is 5.8 counts), so a
+silicon test program takes its zero window from the offset's distribution, and the count is
+what a trim would use. The tester's results and run time go to `build/tester/tester_report.md`
+(not committed); see "Production test results" below for the last run.
+
+### Production test results
+
+From `python3 tester/run_tester.py --jobs 2` (what `make tester` runs), started 2026-12-25
+13:19 UTC, with the windows of `tester/windows.csv` as generated at 13:19 from `signoff sim`
+corner results (no sign-off run existed yet): 15 steps, 15 passed, 0 failed; run time 1510 s
+with two conversions at a time on a machine shared with other runs (140 to 274 s a
+conversion). Transistors, core extracted, logic in d_cosim:
+
+| Corner | zero: count (window) | v025: code (window) | v075: code (window) | PRE_RD clocks |
+|---|---|---|---|---|
+| tt | 288 (287..289) | 64 (63..65) | 192 (191..193) | 58 |
+| ss_cold | 288 (287..289) | 64 (63..65) | 192 (191..193) | 58 |
+| ff_hot | 288 (287..289) | 64 (63..65) | 192 (191..193) | 57 |
+| sf_cold | 288 (287..289) | 64 (63..65) | 192 (191..193) | 58 |
+| ff_hot_low | 288 (287..289) | 64 (63..65) | 192 (191..193) | 57 |
+
+No step flagged error or overrange.
+
+## Layout
+
+![The drawn core](core-layout.png)
+
+*The drawn core (bias, op-amp, comparator) from layout/core.tcl, Magic with the kit's device
+generators: common-centroid input pairs with dummies, guard rings.*
+
+## Not in this draft
+
+- Results of the final sign-off run: the tables above say which runs filled them, and are
+  filled again from the sign-off run's folder by
+  `python3 tools/datasheet_tables.py build/signoff/rapdual --describe "RUN"`; the plots by
+  `python3 doc/plots.py --run build/signoff/rapdual --describe "RUN"`.
+- Silicon test limits: the tester's windows judge simulated corners without mismatch.
+- A 10-bit version with an auto-zeroed integrator is later work.
