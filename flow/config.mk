@@ -33,5 +33,5 @@ export PLACE_DENSITY = 0.60
 export NUM_CORES = 2
 
 # Clock tree from the small clock buffers: 34 flip-flops at 1 MHz need no clkbuf_16, whose
-# internal power dominated the tree's (see notes/logic-power.md)
+# internal power dominated the tree's (note "Logic power: the clock tree over the budget")
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4

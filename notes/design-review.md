@@ -13,7 +13,7 @@ extracted in opamp_ac, bias_startup and convert; the block benches simulate sche
 | R4 bias handed the wrong way | netlist/bias.spice: PMOS outputs source into NMOS diodes inside the op-amp and the comparator; `bias_op` | 0.244 uA each output, 0.975 uA in all at tt (1.345 uA at ff_hot, limit 1.5); output change over 1.7..1.9 V at most 1.20 % |
 | R5 offset of the load devices | `opamp_offset`, 100 seeds, tt | 3.39 mV (sigma 1.09 mV), against 7 mV and the own 5.5 mV. The op-amp was redesigned so that the buffers' current no longer runs through the mirror (note "Op-amp: offset 6.66 mV against the converter's 5.5 mV", three attempts); shares beside the sizes in netlist/opamp.spice: mirror 54 %, pair 34 %, sinks 7 %, sources 5 % |
 | R6 error budget and quantisation | `convert` in CI with vin through 10 kOhm: 0.75 V at the five corners, 0.25 V at tt, 0 V at the five corners | code error 0 LSB at 0.75 V (all five corners, core extracted) and at 0.25 V |
-| R7 power table | `convert` row `power` at tt; `bias_op`, `opamp_ol`, `cmp_tran`; `core_supply` (signoff/core.toml) | 6.59 uW at tt (analog, core extracted; the logic's power comes with its flow, not built). Blocks at tt: bias 0.975 uA, op-amp 1.70 uA, comparator 0.896 uA clocked (schematic); drawn core 2.69 to 5.00 uA over the five corners (budget 8 uA) |
+| R7 power table | `convert` row `power` at tt; `bias_op`, `opamp_ol`, `cmp_tran`; `core_supply` (signoff/core.toml) | 6.59 uW at tt (analog, core extracted), plus the routed logic's 2.54 uW from its flow (bench `flow`, own row `logic_power`, CI run of 2026-12-25 14:16 UTC): 9.13 uW for the whole converter against 25 uW. Blocks at tt: bias 0.975 uA, op-amp 1.70 uA, comparator 0.896 uA clocked (schematic); drawn core 2.69 to 5.00 uA over the five corners (budget 8 uA) |
 | R8 switches at ss_cold | `sw_ron` at the five corners (note "Switches: input multiplexer and reset T-switch") | input multiplexer 4.11 kOhm worst over 0..1.625 V (ss_cold); reset switch 11.24 kOhm at vcm (sf_cold); limits 20 kOhm. The GND and REF channels are now standard devices (lvt leakage at 1.7 V, 105 C: note "Input multiplexer: off-channel leakage at 1.7 V and 105 C") |
 
 

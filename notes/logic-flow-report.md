@@ -1,6 +1,6 @@
 # Logic flow: the first cut's figures could not be read
 
-Seen: the first cut of `flow/run.sh` (from an earlier, stopped helper) ran the stock flow
+Seen: the first cut of `flow/run.sh` ran the stock flow
 to the end (routing complete, 0 violations in the log) and then failed twice before it
 printed a figure:
 

@@ -24,7 +24,9 @@ build/logic/flow`, 2026-12-25) gave the same figures: 2.9945 uW, setup 97.8635 n
 
 Second fix, taking the margin from 0.2 % to 15 %: code and overrange are now decoded from the
 count register instead of being held in nine flip-flops of their own (they change only when
-count does). `SIGNOFF_DIR=build/lead/flow RTL_DIR=build/lead/rtl sh flow/run.sh`
+count does). `SIGNOFF_DIR=build/x/flow RTL_DIR=build/x/rtl sh flow/run.sh` (a copy of rtl/ with the change)
 (2026-12-25, 14:10 UTC, 34 flip-flops): 2.5438 uW at tt; setup slack 97.904 ns, hold slack
 0.1485 ns, 0 violations; the logic's bench 268 checks, 0 failures, and the planted overrange
 fault (patch regenerated for the new line) still gives 4 failures.
+The CI run of 2026-12-25 14:16 UTC (bench `flow`, own row `logic_power`) gave the same
+2.5438 uW, setup 97.904 ns, hold 0.1485 ns, 0 violations.
