@@ -69,7 +69,7 @@ Times (benchmarks, not timed tests):
   convert VIN=0.75`, 2026-12-25, machine otherwise idle); on the schematic it took 64 s.
 - the model bench at one corner: 126 to 139 s (two ngspice processes, `signoff sim` at each
   corner, 2026-12-25, machine shared with other runs).
-- `make tester` (15 conversions, two at a time): 1510 s (2026-12-25 13:19 UTC, machine shared).
+- `make tester` (15 conversions, two at a time): 1525 s (2026-12-25 14:43 UTC, machine otherwise idle).
 - the whole CI (`.ci/run` on a clean clone, empty HOME, 8 cores): 23 min 22 s (the run of
   2026-12-25 14:16 UTC that made the table below).
 

@@ -263,11 +263,11 @@ what a trim would use. The tester's results and run time go to `build/tester/tes
 
 ### Production test results
 
-From `python3 tester/run_tester.py --jobs 2` (what `make tester` runs), started 2026-12-25
-13:19 UTC, with the windows of `tester/windows.csv` as generated at 13:19 from `signoff sim`
-corner results (no sign-off run existed yet): 15 steps, 15 passed, 0 failed; run time 1510 s
-with two conversions at a time on a machine shared with other runs (140 to 274 s a
-conversion). Transistors, core extracted, logic in d_cosim:
+From `make tester` (`python3 tester/run_tester.py --jobs 2`), started 2026-12-25 14:43 UTC on
+the logic of the CI run above, with the windows of `tester/windows.csv` (generated at 13:19
+from `signoff sim` corner results, before a sign-off run existed): 15 steps, 15 passed, 0
+failed; run time 1525 s with two conversions at a time on an otherwise idle machine (143 to
+237 s a conversion). Transistors, core extracted, logic in d_cosim:
 
 | Corner | zero: count (window) | v025: code (window) | v075: code (window) | PRE_RD clocks |
 |---|---|---|---|---|
