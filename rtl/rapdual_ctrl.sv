@@ -1,5 +1,5 @@
-// Rapdual conversion control: the dual-slope sequence (Rapdual architecture, "Conversion
-// sequence"), with an IDLE state that holds the integrator in reset.
+// Rapdual conversion control: the dual-slope sequence, with an IDLE state that holds the
+// integrator in reset.
 //
 //   phase      clocks            rfar              rst_int   leaves when
 //   IDLE       until start       vss               1         start sampled high (after rst_n, DONE, error)

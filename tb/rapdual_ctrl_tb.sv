@@ -1,5 +1,5 @@
 // Self-checking bench of the conversion control, against a behavioural integrator and
-// comparator (Rapdual architecture, "Signal flow" and "Conversion sequence").
+// comparator.
 //
 // Analog model, in real arithmetic: vg = vcm + vos, dout/dt = (vg - v(rfar))/RC, and with
 // rst_int closed out relaxes to vg with a 0.6 us time constant (Ron * 30 pF at its worst).

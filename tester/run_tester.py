@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Rapdual production tester, replayed on transistors at each sign-off corner.
 
-Per corner, the production sequence (the specification's "make tester"):
+Per corner, the production sequence:
   zero  test mode (tm = 1): the run-up integrates vss whatever vin is, and the raw 9-bit
         count is read, ideally 288. vin is held at 0.5 V meanwhile, so that a test mode
         that did not tie the input to ground reads about 160, not 288;

@@ -26,3 +26,11 @@ while build/rapdual_cosim was already the new binary with wider vectors. That ba
 stopped before those runs ended and rerun whole; the tester
 runs one `signoff sim` per conversion, so each of its conversions reads the deck and the
 binary of one moment.
+
+The same cut line broke `make convert`, which took ` n2=` from it and printed "convert: no
+code" once count was printed (seen on a tt conversion at 0.25 V, 2026-12-25). It also read
+the first run.log of a `signoff sim` that had run the test_mode_count row's point (tm = 1)
+beside the asked one, and printed that point's code 0. Fix: `make convert` passes
+`--at tm=0`, empties build/convert first, and reads code and N2 from the one run.log there
+(checked: `make convert VIN=0.25` printed code 64 in the tester's later runs of the same
+deck; the target's own last run printed the tm = 1 point before the fix).
