@@ -32,5 +32,5 @@ code" once count was printed (seen on a tt conversion at 0.25 V, 2026-12-25). It
 the first run.log of a `signoff sim` that had run the test_mode_count row's point (tm = 1)
 beside the asked one, and printed that point's code 0. Fix: `make convert` passes
 `--at tm=0`, empties build/convert first, and reads code and N2 from the one run.log there
-(checked: `make convert VIN=0.25` printed code 64 in the tester's later runs of the same
-deck; the target's own last run printed the tm = 1 point before the fix).
+(checked: `make convert VIN=0.25` after the fix, 2026-12-25 15:15 UTC, printed
+"vin = 0.25 V: code = 64, N2 = 224"; before it, the same command printed code 0, N2 288).
