@@ -27,8 +27,9 @@
 .param vin = 0.75
 * test mode: 0 converts vin, 1 ties the integrator's input to vss for the run-up
 .param tm = 0
-* end of the run: 11 us + START..RUN_UP (1+2+24+73+128) + N2 (288 - 256 vin, cut 321;
-* 288 in test mode) + DONE + 6 us of margin
+* end of the run: 11 us + START..RUN_UP (1+2+24+73+128) + N2 (288 - 256 vin, cut 321,
+* at least 1: an input above vcm trips at the first run-down sample; 288 in test mode) +
+* DONE + 6 us of margin
 * (computed in .control from the sources' values: a .param is not a control vector)
 
 .include $ROOT/netlist/rapdual.spice
@@ -76,7 +77,7 @@ let vin_v = @vvin[dc]
 let vdd_v = @vdd[dc]
 let tm_v = @vtm[dc]/vdd_v
 let vin_run = vin_v*(tm_v lt 0.5)
-let tstop = 11u + 228u + 1u*min(321, 296 - 256*vin_run) + 8u
+let tstop = 11u + 228u + 1u*max(9, min(329, 296 - 256*vin_run)) + 8u
 tran 20n $&tstop 0 50n
 * the result: done rises on the clock edge that ends RUN_DOWN; code is read half a clock later
 meas tran tdone when v(done)=0.9 rise=1
