@@ -15,9 +15,9 @@ CONFIG  := signoff/rapdual.toml
 all: build/rapdual_cosim
 
 # The logic as Icarus runs it inside ngspice's d_cosim (benches/convert.sp).
-build/rapdual_cosim: rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
+build/rapdual_cosim: rtl/rapdual_trim.sv rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
+	iverilog -g2012 -o $@ rtl/rapdual_trim.sv rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
 
 convert: build/rapdual_cosim build/core.gds
 	@mkdir -p build; rm -rf build/convert

@@ -5,7 +5,7 @@ export DESIGN_NAME     = rapdual_ctrl
 export DESIGN_NICKNAME = rapdual_ctrl
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(RAPDUAL_RTL)/rapdual_ctrl.sv
+export VERILOG_FILES      = $(RAPDUAL_RTL)/rapdual_trim.sv $(RAPDUAL_RTL)/rapdual_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(RAPDUAL_ROOT)/flow/constraint.sdc
 # SDC_FILE is unset by the time POST_CTS_TCL runs: the same file under a name of our own

@@ -1,52 +1,40 @@
-// Rapdual conversion control: the dual-slope sequence, with an IDLE state that holds the
-// integrator in reset.
+// Rapdual conversion control: the dual-slope sequence, a test mode, and an 8-conversion zero calibration for code_trim.
 //
 //   phase      clocks            rfar              rst_int   leaves when
-//   IDLE       until start       vss               1         start sampled high (after rst_n, DONE, error)
+//   IDLE       until start, cal  vss               1         start (or cal) sampled high
 //   START      1                 vss               0
 //   RESET      2                 vss               1         cint discharged, out = vg = vcm + Vos
 //   GND_INT    24                vss               0         out rises 24*vcm/RC
-//   PRE_RD     to trip, 24..72   vrefp             0         cmp sampled 0 after 24..72 clocks; a trip
-//                                                            before 24 (cmp stuck low) or none by 73
-//                                                            (cmp stuck high, timeout) is an error
+//   PRE_RD     to trip, 24..72   vrefp             0         trip before 24 or none by 73: error, to IDLE
 //   RUN_UP     128               vin (test: vss)   0
 //   RUN_DOWN   N2 to trip, <=321 vrefp             0         N2 = clocks until cmp sampled 0, cut at 321
-//   DONE       1                 vss               1         count = N2, overrange = (N2 > 320),
-//                                                            code = clamp(288 - N2, 0, 255), done high
-//
-// Test mode: test_mode is sampled with start and held for that conversion; its RUN_UP
-// integrates vss instead of vin, so count is the converter's zero-input count, ideally 288
-// (its distance from 288 is the zero error). code and overrange follow count as in a normal
-// conversion.
-//
-// The comparator decides on the falling clock edge and is sampled here on the rising edge,
-// so cmp is synchronous by construction (no synchroniser). Both run-downs end on the same
-// sampled trip, so the one-clock sampling latency cancels. Select lines and rst_int come
-// straight from flip-flops (registered from the next state), so they do not glitch; the
-// switch cells make their own break-before-make.
-//
-// On an error no new result is given (code, count and overrange keep the last valid
-// conversion's), `error` rises and stays high until the next start, and the sequence
-// returns to IDLE (busy falls, done does not pulse). rst_n clears every result.
+//   DONE       1                 vss               1         count = N2, code = clamp(288 - N2, 0, 255), done
+//   CAL        8 x START..DONE   as test mode                cal in IDLE: DONE goes to START 7 times, busy held;
+//                                                            S = sum of the 8 counts, code_trim from it;
+//                                                            an error or a count past 320 (a part far outside
+//                                                            the offset the trim is for) ends it with error
+//                                                            and keeps the last S; start wins over cal in IDLE
 
 `timescale 1ns / 1ps
 
 module rapdual_ctrl (
     input  logic       clk,
-    input  logic       rst_n,      // asynchronous reset, active low
+    input  logic       rst_n,      // asynchronous reset, active low; clears the trim too
     input  logic       start,      // sampled on a rising clock edge in IDLE
     input  logic       test_mode,  // sampled with start: RUN_UP on vss, for the raw zero count
+    input  logic       cal,        // sampled in IDLE as start is (start wins): 8 test-mode conversions
     input  logic       cmp,        // comparator: 1 while out > vcm
     output logic       sel_in,     // rfar = vin
     output logic       sel_gnd,    // rfar = vss
     output logic       sel_ref,    // rfar = vrefp
     output logic       rst_int,    // integrator reset switch closed
     output logic [7:0] code,       // clamp(288 - N2, 0, 255)
+    output logic [7:0] code_trim,  // code with the zero trim (rtl/rapdual_trim.sv); = code until a calibration
     output logic [8:0] count,      // N2, the run-down's clocks, 1..321 (321: cut)
     output logic       done,       // high for the DONE clock of a valid conversion
-    output logic       busy,       // high from START to DONE
+    output logic       busy,       // high from START to DONE, and through a whole calibration
     output logic       overrange,  // N2 > 320: the run-down was cut
-    output logic       error       // PRE_RD too short or timed out; held until the next start
+    output logic       error       // PRE_RD too short or timed out, or a calibration ended; held until the next start or cal
 );
 
   // Sequence lengths, in clocks.
@@ -59,6 +47,7 @@ module rapdual_ctrl (
   localparam int unsigned N2_OVER   = 320;  // counts past 320 flag overrange
   localparam int unsigned N2_MAX    = 321;  // run-down cut
   localparam int unsigned N2_ZERO   = 288;  // N2 at vin = 0
+  localparam int unsigned N_CAL     = 8;    // test-mode conversions a calibration averages
 
   typedef enum logic [2:0] {
     IDLE     = 3'd0,
@@ -73,9 +62,21 @@ module rapdual_ctrl (
 
   state_t     state, state_n;
   logic [8:0] cnt, cnt_n;        // clocks spent in the present phase (1 after its first edge)
-  logic       err_n;             // an error exit on this edge
+  logic       err_n;             // a PRE_RD error exit on this edge
   logic       tmode, tmode_n;    // test mode of the present conversion
   logic [8:0] count_n;
+  logic       rd_end;            // RUN_DOWN ends on this edge (trip or cut)
+
+  // The trim's registers, on the gated clock gclk: they change only on the edge that starts a
+  // calibration, ends one of its conversions, or abandons it
+  logic        cal_on;           // a calibration is running
+  logic [2:0]  ncal;             // its conversions done so far, 0..7
+  logic [11:0] acc;              // sum of their counts (8 x 321 < 4096)
+  logic [11:0] trim_s;           // S, the sum of the last completed calibration
+  logic        trim_ok;          // a calibration has completed since rst_n
+  logic        cal_go, cal_step, cal_last, cal_stop, cal_en;
+  logic [11:0] acc_sum;
+  logic [7:0]  trimmed;
 
   // code = clamp(288 - N2, 0, 255), N2 = 1 ... 321; count = 0 (after rst_n, no result yet)
   // gives code 0
@@ -91,6 +92,10 @@ module rapdual_ctrl (
   assign code      = clamp_code(count);
   assign overrange = (count > N2_OVER);
 
+  // code_trim likewise, from count and S; before a calibration it is code, with no result 0
+  rapdual_trim trim (.sum(trim_s), .n2(count), .code_trim(trimmed));
+  assign code_trim = !trim_ok ? code : (count == 9'd0 ? 8'd0 : trimmed);
+
   // Next state. `cnt + 1` is the number of clocks the phase will have lasted after this edge.
   always_comb begin
     state_n = state;
@@ -98,12 +103,16 @@ module rapdual_ctrl (
     err_n   = 1'b0;
     tmode_n = tmode;
     count_n = count;
+    rd_end  = 1'b0;
     case (state)
       IDLE: begin
         cnt_n = '0;
         if (start) begin
           state_n = START;
           tmode_n = test_mode;
+        end else if (cal) begin
+          state_n = START;
+          tmode_n = 1'b1;
         end
       end
       START:   if (cnt + 1 >= N_START) begin state_n = RESET;   cnt_n = '0; end
@@ -128,11 +137,60 @@ module rapdual_ctrl (
           count_n = cnt + 9'd1;            // N2 = cnt + 1, cut at 321
           state_n = DONE;
           cnt_n   = '0;
+          rd_end  = 1'b1;
         end
       end
-      DONE: begin state_n = IDLE; cnt_n = '0; end
+      // a running calibration goes on to its next conversion without IDLE (busy stays high)
+      DONE: begin
+        if (cal_on) state_n = START;
+        else        state_n = IDLE;
+        cnt_n = '0;
+      end
       default: begin state_n = IDLE; cnt_n = '0; end
     endcase
+  end
+
+  // Calibration events on this edge
+  always_comb begin
+    cal_go   = (state == IDLE) && !start && cal;
+    cal_step = cal_on && rd_end && (count_n <= N2_OVER);          // a good count: into the sum
+    cal_last = cal_step && (ncal == 3'(N_CAL - 1));
+    cal_stop = cal_on && (err_n || (rd_end && count_n > N2_OVER)); // abandoned: S kept
+    acc_sum  = acc + {3'b000, count_n};
+    cal_en   = cal_go || cal_step || cal_stop;
+  end
+
+  // Latch-based clock gate: en_l follows cal_en while clk is low and holds while it is high,
+  // so gclk = clk & en_l has no glitch. The 29 trim flip-flops see a clock edge only when
+  // cal_en is high (about 10 edges a calibration), not at 1 MHz.
+  logic en_l, gclk;
+  always_latch if (!clk) en_l <= cal_en;
+  assign gclk = clk & en_l;
+
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_on  <= 1'b0;
+      ncal    <= '0;
+      acc     <= '0;
+      trim_s  <= '0;
+      trim_ok <= 1'b0;
+    end else begin
+      if (cal_go) begin
+        cal_on <= 1'b1;
+        ncal   <= '0;
+        acc    <= '0;
+      end else if (cal_stop) begin
+        cal_on <= 1'b0;
+      end else if (cal_step) begin
+        ncal <= ncal + 3'd1;
+        acc  <= acc_sum;
+        if (cal_last) begin
+          cal_on  <= 1'b0;
+          trim_s  <= acc_sum;
+          trim_ok <= 1'b1;
+        end
+      end
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -153,8 +211,11 @@ module rapdual_ctrl (
       cnt       <= cnt_n;
       tmode     <= tmode_n;
       count     <= count_n;
-      if (state == IDLE && start) error <= 1'b0;   // cleared by the next start
-      else if (err_n)             error <= 1'b1;
+      // On an error no new result is given (count keeps the last one), error stays high until
+      // the next start or cal, and the sequence returns to IDLE. An overrange count in a
+      // calibration is given with done, and error rises with it.
+      if (state == IDLE && (start || cal)) error <= 1'b0;
+      else if (err_n || cal_stop)          error <= 1'b1;
       // outputs registered from the next state; in test mode RUN_UP integrates vss
       done    <= (state_n == DONE);
       busy    <= (state_n != IDLE);
