@@ -12,9 +12,10 @@
 * takes), the clock through 1 kOhm with 3 ns edges (a driver, not an ideal step).
 *
 * The conversion control runs in Icarus through rtl/rapdual_cosim.sv (one input vector
-* din = {clk, rst_n, start, test_mode, cmp}, one output vector dout = {sel_in, sel_gnd,
-* sel_ref, rst_int, code[7:0], count[8:0], done, busy, overrange, error}); `make` builds
-* build/rapdual_cosim before sign-off.
+* din = {clk, rst_n, start, test_mode, cal, cmp}, one output vector dout = {sel_in, sel_gnd,
+* sel_ref, rst_int, code[7:0], code_trim[7:0], count[8:0], done, busy, overrange, error});
+* `make` builds build/rapdual_cosim before sign-off. cal is tied low: no calibration runs,
+* so code_trim equals code here.
 * d_cosim maps the first node of each list to the vector's most significant bit.
 *
 * Timing: clk rises at k us and falls at k + 0.5 us (the comparator decides on the falling
@@ -47,19 +48,20 @@ rclk clks clk 1k
 vrn  rstn 0 pwl(0 0 2.2u 0 2.202u {vdd})
 vst  st   0 pwl(0 0 10.2u 0 10.202u {vdd} 11.2u {vdd} 11.202u 0)
 vtm  tms  0 {tm*vdd}
+vcal cals 0 0
 
 xdut vdd vss vin vrefp vcm clk sel_in sel_gnd sel_ref rst_int cmp rapdual
 
 * logic in Icarus: analog to digital at mid supply, digital back to 0/vdd
-aadc [clk rstn st tms cmp] [dclk drst dst dtm dcmp] abr
+aadc [clk rstn st tms cals cmp] [dclk drst dst dtm dcal dcmp] abr
 .model abr adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1n fall_delay=1n)
-adut [dclk drst dst dtm dcmp] [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
-+ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 ddone dbusy dovr derr] ctrl
+adut [dclk drst dst dtm dcal dcmp] [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 ddone dbusy dovr derr] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rapdual_cosim"]
 adac [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
-+ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 ddone dbusy dovr derr]
++ dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 ddone dbusy dovr derr]
 + [sel_in sel_gnd sel_ref rst_int c7 c6 c5 c4 c3 c2 c1 c0
-+ cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 done busy ovr err] dbr
++ ct7 ct6 ct5 ct4 ct3 ct2 ct1 ct0 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 done busy ovr err] dbr
 .model dbr dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 .ic v(xdut.out)=1.7 v(xdut.vg)={vcm}
@@ -67,6 +69,7 @@ adac [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 .save v(done) v(err) v(sel_ref) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
 .save v(xdut.out) v(xdut.vg) v(cmp) v(rst_int) v(sel_in) v(clk)
 .save v(cn8) v(cn7) v(cn6) v(cn5) v(cn4) v(cn3) v(cn2) v(cn1) v(cn0) v(ovr)
+.save v(ct7) v(ct6) v(ct5) v(ct4) v(ct3) v(ct2) v(ct1) v(ct0)
 
 .control
 set num_threads=1
@@ -91,6 +94,14 @@ meas tran vc3 find v(c3) at=$&tread
 meas tran vc2 find v(c2) at=$&tread
 meas tran vc1 find v(c1) at=$&tread
 meas tran vc0 find v(c0) at=$&tread
+meas tran vct7 find v(ct7) at=$&tread
+meas tran vct6 find v(ct6) at=$&tread
+meas tran vct5 find v(ct5) at=$&tread
+meas tran vct4 find v(ct4) at=$&tread
+meas tran vct3 find v(ct3) at=$&tread
+meas tran vct2 find v(ct2) at=$&tread
+meas tran vct1 find v(ct1) at=$&tread
+meas tran vct0 find v(ct0) at=$&tread
 meas tran verr find v(err) at=$&tread
 meas tran vcn8 find v(cn8) at=$&tread
 meas tran vcn7 find v(cn7) at=$&tread
@@ -114,6 +125,8 @@ meas tran iavg avg i(vdd) from=11u to=$&tdfall
 meas tran opk max v(xdut.out) from=12u to=$&tdfall
 let bit = (vc7 gt 0.9)*128 + (vc6 gt 0.9)*64 + (vc5 gt 0.9)*32 + (vc4 gt 0.9)*16
 let code_v = bit + (vc3 gt 0.9)*8 + (vc2 gt 0.9)*4 + (vc1 gt 0.9)*2 + (vc0 gt 0.9)
+let tbit = (vct7 gt 0.9)*128 + (vct6 gt 0.9)*64 + (vct5 gt 0.9)*32 + (vct4 gt 0.9)*16
+let code_trim_v = tbit + (vct3 gt 0.9)*8 + (vct2 gt 0.9)*4 + (vct1 gt 0.9)*2 + (vct0 gt 0.9)
 let nbit = (vcn8 gt 0.9)*256 + (vcn7 gt 0.9)*128 + (vcn6 gt 0.9)*64 + (vcn5 gt 0.9)*32 + (vcn4 gt 0.9)*16
 let count_v = nbit + (vcn3 gt 0.9)*8 + (vcn2 gt 0.9)*4 + (vcn1 gt 0.9)*2 + (vcn0 gt 0.9)
 let n2_v = floor((tr_off - tr_on)/1u + 0.5)
@@ -124,10 +137,11 @@ if verr gt 0.9
   echo "convert: the logic flagged an error; no code"
 else
   let code = code_v
+  let code_trim = code_trim_v
   let code_err_lsb = code_v - 256*vin_v
   let count = count_v
   let overrange = (vovr gt 0.9)
-  print code code_err_lsb count overrange
+  print code code_trim code_err_lsb count overrange
 end
 let n2 = n2_v
 let pre_rd = pre_v

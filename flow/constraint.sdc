@@ -33,10 +33,10 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 600.0 [get_ports cmp]
 set_input_delay {*}$outside -min 500.0 [get_ports cmp]
 
-# start, test_mode and rst_n come from the chip's digital in the same clock domain (rst_n
+# start, test_mode, cal and rst_n come from the chip's digital in the same clock domain (rst_n
 # asserts asynchronously and is released by that logic's reset synchroniser, so its release
 # is timed here as recovery and removal): half the period for their logic and wiring.
-set chip_inputs [get_ports {start test_mode rst_n}]
+set chip_inputs [get_ports {start test_mode cal rst_n}]
 set_input_delay {*}$outside -max 500.0 $chip_inputs
 set_input_delay {*}$outside -min 0.0 $chip_inputs
 
@@ -47,6 +47,6 @@ set_output_delay {*}$outside -max 900.0 $analog_outputs
 set_output_delay {*}$outside -min 0.0 $analog_outputs
 
 # Results and status are read by the chip's digital on the next rising edge: half a period.
-set chip_outputs [get_ports {code[*] count[*] done busy overrange error}]
+set chip_outputs [get_ports {code[*] code_trim[*] count[*] done busy overrange error}]
 set_output_delay {*}$outside -max 500.0 $chip_outputs
 set_output_delay {*}$outside -min 0.0 $chip_outputs
