@@ -14,10 +14,13 @@ CONFIG  := signoff/rapdual.toml
 
 all: build/rapdual_cosim
 
-# The logic as Icarus runs it inside ngspice's d_cosim (benches/convert.sp).
+# The logic as Icarus runs it inside ngspice's d_cosim (benches/convert.sp), with the kit's
+# functional model of its clock gate (sky130_fd_sc_hd__dlclkp_1).
+HD_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 build/rapdual_cosim: rtl/rapdual_trim.sv rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ rtl/rapdual_trim.sv rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s rapdual_cosim -o $@ $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v \
+	    rtl/rapdual_trim.sv rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
 
 convert: build/rapdual_cosim build/core.gds
 	@mkdir -p build; rm -rf build/convert

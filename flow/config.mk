@@ -23,8 +23,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(RAPDUAL_ROOT)/flow/post_cts.tcl
 
-# 34 flip-flops and 171 cells after synthesis (flow run of 2026-12-25, 14:10 UTC): a small
-# core, its 30 pins around it
+# 63 flip-flops (34 on clk, the trim's 29 behind the kit's clock gate dlclkp) and 1218 cells
+# after synthesis, most of them the trim's multiplier (flow run of 2026-12-25, 17:47 UTC;
+# 12416 um2 at 39 % utilisation): a small core, its 39 pins around it
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
@@ -32,6 +33,7 @@ export PLACE_DENSITY = 0.60
 
 export NUM_CORES = 2
 
-# Clock tree from the small clock buffers: 34 flip-flops at 1 MHz need no clkbuf_16, whose
-# internal power dominated the tree's (note "Logic power: the clock tree over the budget")
+# Clock tree from the small clock buffers: 34 flip-flops clocked at 1 MHz (and the 29 gated
+# ones) need no clkbuf_16, whose internal power dominated the tree's (note "Logic power: the
+# clock tree over the budget")
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4

@@ -160,12 +160,12 @@ module rapdual_ctrl (
     cal_en   = cal_go || cal_step || cal_stop;
   end
 
-  // Latch-based clock gate: en_l follows cal_en while clk is low and holds while it is high,
-  // so gclk = clk & en_l has no glitch. The 29 trim flip-flops see a clock edge only when
-  // cal_en is high (about 10 edges a calibration), not at 1 MHz.
-  logic en_l, gclk;
-  always_latch if (!clk) en_l <= cal_en;
-  assign gclk = clk & en_l;
+  // Clock gate: the kit's integrated clock gate (a latch open while clk is low, then an AND),
+  // so gclk has no glitch, and timing checks cal_en against the rising edge (cmp arrives
+  // 100 ns into the low phase). The 29 trim flip-flops see a clock edge only when cal_en is
+  // high (10 edges a calibration), not at 1 MHz.
+  logic gclk;
+  sky130_fd_sc_hd__dlclkp_1 trim_gate (.CLK(clk), .GATE(cal_en), .GCLK(gclk));
 
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin

@@ -6,7 +6,11 @@ set -eu
 out=${SIGNOFF_DIR:-build/logic}
 rtl=${RTL_DIR:-rtl}
 mkdir -p "$out"
-iverilog -g2012 -Wall -o "$out/rapdual_ctrl_tb.vvp" "$rtl/rapdual_trim.sv" "$rtl/rapdual_ctrl.sv" tb/rapdual_ctrl_tb.sv
+# the trim's clock gate is the kit's sky130_fd_sc_hd__dlclkp_1: its functional model from the kit
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -s rapdual_ctrl_tb -o "$out/rapdual_ctrl_tb.vvp" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" \
+    "$rtl/rapdual_trim.sv" "$rtl/rapdual_ctrl.sv" tb/rapdual_ctrl_tb.sv
 vvp -n "$out/rapdual_ctrl_tb.vvp" > "$out/tb.log"
 cat "$out/tb.log"
 grep -q '^checks = [0-9]' "$out/tb.log"
