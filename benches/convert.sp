@@ -12,8 +12,9 @@
 * takes), the clock through 1 kOhm with 3 ns edges (a driver, not an ideal step).
 *
 * The conversion control runs in Icarus through rtl/rapdual_cosim.sv (one input vector
-* din = {clk, rst_n, start, test_mode, cal, cmp}, one output vector dout = {sel_in, sel_gnd,
-* sel_ref, rst_int, code[7:0], code_trim[7:0], count[8:0], done, busy, overrange, error});
+* din = {clk, rst_n, start, test_mode, cal, cmp}; the outputs {sel_in, sel_gnd, sel_ref,
+* rst_int, code[7:0], code_trim[7:0], count[8:0], done, busy, overrange, error} in two ports
+* of at most 32 bits, listed here as one vector);
 * `make` builds build/rapdual_cosim before sign-off. cal is tied low: no calibration runs,
 * so code_trim equals code here.
 * d_cosim maps the first node of each list to the vector's most significant bit.

@@ -17,16 +17,14 @@
 *
 * Sources as in convert: vin through 10 kOhm, the clock through 1 kOhm with 3 ns edges.
 * The conversion control runs in Icarus through rtl/rapdual_cosim.sv (din = {clk, rst_n, start,
-* test_mode, cal, cmp}, dout = {sel_in, sel_gnd, sel_ref, rst_int, code[7:0], code_trim[7:0],
-* count[8:0], done, busy, overrange, error}); d_cosim maps the first node of each list to the
-* vector's most significant bit. test_mode is held low: the calibration sets it by itself.
+* test_mode, cal, cmp}; outputs {sel_in, sel_gnd, sel_ref, rst_int, code[7:0], code_trim[7:0],
+* count[8:0], done, busy, overrange, error} in two ports of at most 32 bits, listed as one);
+* d_cosim maps the first node of each list to the most significant bit. test_mode is held
+* low: the calibration sets it by itself.
 
 .param vin1 = 0.25
 .param vin2 = 0.75
 .param scan = 0
-.csparam vin1_c = {vin1}
-.csparam vin2_c = {vin2}
-.csparam scan_c = {scan}
 
 .include $ROOT/netlist/rapdual.spice
 .include $ROOT/netlist/core.spice
@@ -45,6 +43,11 @@ vcal cals 0 pwl(0 0 10.2u 0 10.202u {vdd} 11.2u {vdd} 11.202u 0)
 vst  st   0 pwl(0 0 4399.2u 0 4399.202u {vdd} 4400.2u {vdd} 4400.202u 0
 + 4979.2u 0 4979.202u {vdd} 4980.2u {vdd} 4980.202u 0)
 vtm  tms  0 0
+* the parameters as DC values the control section reads (a .param is not a control vector);
+* these nodes drive nothing
+vp1  pv1  0 {vin1}
+vp2  pv2  0 {vin2}
+vpsc psc  0 {scan}
 
 xdut vdd vss vin vrefp vcm clk sel_in sel_gnd sel_ref rst_int cmp rapdual
 
@@ -72,10 +75,11 @@ set num_threads=1
 * as convert: gear with a strict truncation-error bound for the comparator's regeneration
 option method=gear trtol=1
 let vcm_v = @vvcm[dc]
-let vin1_v = vin1_c
-let vin2_v = vin2_c
+let vin1_v = @vp1[dc]
+let vin2_v = @vp2[dc]
+let scan_v = @vpsc[dc]
 * a failed `meas ... when` keeps its old value: each is preset to -1 and checked
-if scan_c gt 0.5
+if scan_v gt 0.5
   tran 20n 11u 0 50n
   meas tran vgavg avg v(xdut.vg) from=9u to=10.8u
   let vg_vos_mv = (vgavg - vcm_v)*1e3

@@ -1,16 +1,20 @@
 // d_cosim top of the conversion control for the transistor benches (ngspice + Icarus).
-// d_cosim takes one input vector and one output vector: this wrapper packs the pins.
-//   din  = {clk, rst_n, start, test_mode, cal, cmp}
-//   dout = {sel_in, sel_gnd, sel_ref, rst_int, code[7:0], code_trim[7:0], count[8:0], done, busy,
-//           overrange, error}
-// d_cosim maps the first node listed in the bench to the vector's most significant bit, so
-// the bench lists the nodes in the order of these concatenations.
+// d_cosim takes one input vector; the outputs are one vector in two ports, since its Icarus
+// shim moves each port as one 32-bit word (a 33-bit port stalls the run: note "d_cosim: a
+// port wider than 32 bits"):
+//   din          = {clk, rst_n, start, test_mode, cal, cmp}
+//   {dout_a, dout_b} = {sel_in, sel_gnd, sel_ref, rst_int, code[7:0], code_trim[7:0], count[8:0],
+//                       done, busy, overrange, error}   (33 bits: dout_a the first 17)
+// d_cosim maps the first node listed in the bench to the input's most significant bit, and
+// the output nodes to dout_a's bits from its most significant, then dout_b's, so the bench
+// lists the nodes in the order of these concatenations.
 
 `timescale 1ns / 1ps
 
 module rapdual_cosim (
     input  logic [5:0]  din,
-    output logic [32:0] dout
+    output logic [16:0] dout_a,
+    output logic [15:0] dout_b
 );
   logic [7:0] code, code_trim;
   logic [8:0] count;
@@ -21,5 +25,5 @@ module rapdual_cosim (
       .sel_in, .sel_gnd, .sel_ref, .rst_int, .code, .code_trim, .count, .done, .busy, .overrange,
       .error);
 
-  assign dout = {sel_in, sel_gnd, sel_ref, rst_int, code, code_trim, count, done, busy, overrange, error};
+  assign {dout_a, dout_b} = {sel_in, sel_gnd, sel_ref, rst_int, code, code_trim, count, done, busy, overrange, error};
 endmodule
