@@ -4,6 +4,7 @@
 #   make layout             the drawn core, build/core.gds, from layout/core.tcl
 #   make logic              the conversion control's SystemVerilog bench alone
 #   make tester             the production test on transistors at the five corners (not part of CI)
+#   make trim               the zero trim on transistors at tt, three mismatch samples (not part of CI)
 #   make flow               the conversion control through OpenROAD (sky130hd): slack, violations, power
 
 VIN     ?= 0.75
@@ -33,6 +34,29 @@ convert: build/rapdual_cosim build/core.gds
 
 logic:
 	sh tb/run_logic.sh
+
+# The zero trim on transistors at tt (benches/trim.sp, extracted core, logic in d_cosim): a
+# calibration, then vin1 = 0.25 V and vin2 = 0.75 V, on three fixed op-amp mismatch samples:
+# seeds 170001..170003 (--seed 17), among them 170002, the largest offset of 99 draws of this
+# deck (note "The zero trim on transistors"). About 25 minutes a sample, two at a time.
+# Not part of CI. A sample without cal_n0, code_trim_1 or code_trim_2 (an error flagged, a
+# failed run) fails the target; the codes themselves are recorded, not judged.
+TRIM_SEED ?= 17
+TRIM_JOBS ?= 2
+.PHONY: trim
+trim: build/rapdual_cosim build/core.gds
+	@mkdir -p build; rm -rf build/trim
+	-$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 3 --seed $(TRIM_SEED) -j $(TRIM_JOBS) --out build/trim > build/trim.log 2>&1
+	@rc=0; n=0; for log in build/trim/spec/trim/*/run.log; do \
+	  [ -f "$$log" ] || continue; n=$$((n + 1)); \
+	  seed=$$(grep -o 'option seed=[0-9]*' $$(dirname $$log)/run.sp | head -1 | cut -d= -f2); \
+	  line="seed $$seed:"; \
+	  for f in vg_vos_mv cal_n0 cal_count_min cal_count_max cal_us code_1 code_trim_1 count_1 trim_err_1 code_2 code_trim_2 count_2 trim_err_2; do \
+	    v=$$(sed -n "s/^$$f = //p" $$log | tail -1); line="$$line $$f=$${v:-none}"; done; \
+	  t=$$(sed -n 's/^Total analysis time (seconds) = //p' $$log | tail -1); echo "$$line tran_s=$${t:-none}"; \
+	  grep '^trim: .*no code' $$log; \
+	  for f in cal_n0 code_trim_1 code_trim_2; do grep -q "^$$f = " $$log || rc=1; done; \
+	done; [ $$n -eq 3 ] || { echo "trim: $$n runs under build/trim (expected 3; see build/trim.log)"; rc=1; }; exit $$rc
 
 flow:
 	sh flow/run.sh

@@ -6,7 +6,8 @@
 * the first conversion's longest end at 4950 us).
 * Prints:
 *   vg_vos_mv      vg - vcm in IDLE with the integrator in reset (9..10.8 us): this sample's
-*                  op-amp offset as the converter holds it (systematic + mismatch)
+*                  op-amp offset as the converter holds it (systematic + mismatch; 1 uV steps,
+*                  as meas stores 7 digits)
 *   cal_n0         mean of the 8 calibration counts, each read at its done
 *   cal_count_min, cal_count_max, cal_us (busy time of the calibration)
 *   code_1, code_trim_1, count_1, code_2, code_trim_2, count_2 (each read half a clock after
@@ -89,6 +90,8 @@ else
 * cut 321, at least 1) + DONE + 6 us of margin
   let tstop = 4980u + 228u + 1u*max(9, min(329, 296 - 256*vin2_v)) + 8u
   tran 20n $&tstop 0 50n
+* the run's time, for the record (a line of words, not a figure)
+  rusage time
   meas tran vgavg avg v(xdut.vg) from=9u to=10.8u
   let vg_vos_mv = (vgavg - vcm_v)*1e3
   print vg_vos_mv
@@ -157,7 +160,8 @@ else
     print cal_n0 cal_count_min cal_count_max cal_us
 * ---- the two conversions: error read before the next start clears it ----
     meas tran verr_1 find v(err) at=4975u
-    meas tran verr_2 find v(err) at=$&tstop
+    let tlast = tstop - 1u
+    meas tran verr_2 find v(err) at=$&tlast
     let td1 = -1
     let td2 = -1
     if verr_1 gt 0.9
