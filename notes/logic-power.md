@@ -30,3 +30,14 @@ count does). `SIGNOFF_DIR=build/x/flow RTL_DIR=build/x/rtl sh flow/run.sh` (a co
 fault (patch regenerated for the new line) still gives 4 failures.
 The CI run of 2026-12-25 14:16 UTC (bench `flow`, own row `logic_power`) gave the same
 2.5438 uW, setup 97.904 ns, hold 0.1485 ns, 0 violations.
+
+With the zero trim (29 more flip-flops: accumulator 12, trim register 12, conversion counter
+3, two flags) behind the kit's clock gate `sky130_fd_sc_hd__dlclkp_1`, which opens only on
+the edges that change them (about 10 a calibration), and the trim's arithmetic as
+combinational logic (about 1000 cells, whose inputs change once a conversion): `make flow`
+(2026-12-25 18:50 UTC, 63 flip-flops, 1218 cells after synthesis) gave 2.7385 uW at tt
+converting 0.75 V back to back with cal low: sequential 1.47 uW, clock tree 1.12 uW,
+combinational 0.15 uW, leakage 6 nW. The 0.19 uW over 2.54 is the gate's own clocked latch
+and the tree's extra branch (CTS builds the gate's input and the 34 flip-flops as two nets);
+the 29 gated flip-flops draw no clock power. Setup slack 97.87 ns, hold 0.1047 ns, 0
+violations. Had they been clocked, R28's arithmetic (about 50 nW each) gives 2.54 + 1.45 uW.
