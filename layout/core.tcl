@@ -1,8 +1,9 @@
-# core: Rapdual's drawn analog block (bias + op-amp + comparator), from the kit's Magic
+# core: Rapdual's drawn analog block (bias + op-amp + comparator + its input filter), from the kit's Magic
 # device generators. Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Writes build/core.gds (top cell core; its blocks are the cells "bias", "opamp" and
-# "comparator", the last with its input pair "cmp_pair" and its loads "cmp_rload").
+# Writes build/core.gds (top cell core; its blocks are the cells "bias", "opamp",
+# "comparator", the last with its input pair "cmp_pair" and its loads "cmp_rload", and
+# "cmpfilt", the comparator's input filter).
 # Coordinates in um. Every block is its own cell, placed in core.
 # Conventions: metal1 runs vertically (device strips, trunks), metal2 horizontally (tracks);
 # metal3/metal4 for Cc and for the ib strap between the cells; in the comparator metal3
@@ -1067,27 +1068,91 @@ set cmp_pins [list \
     ib  7 m3 [expr {$xib-0.15}] 30.0 [expr {$xib+0.15}] 31.0 ]
 foreach {n i l x1 y1 x2 y2} $cmp_pins { pin $n $i $l $x1 $y1 $x2 $y2 }
 
+# ================================================================ comparator's input filter
+# The filter cell (a b vss), drawn about its centre and placed in core between the
+# comparator's inp and the op-amp's out pin. R: 28 bars of res_high_po_0p35, l = 26, at 0.83 um
+# pitch in one substrate ring (metal1 on its left side, vss), one serpentine: a enters bar 27
+# (right) at its bottom end, b leaves bar 0 (left) at its bottom end, neighbours joined on
+# metal1 at alternate ends (27-26 top, 26-25 bottom, ... 1-0 top). C: one cap_mim_m3_1
+# 30 x 30 um over the resistor (and 3.7 um past its ring's sides), bottom plate (metal3) on vss
+# through a tab, via2 and via1 at its left edge and metal1 to the ring's left side; top plate
+# (metal4) on b through a metal4 strap, via3, a metal3 island (1.34 um from the cap, capm.11)
+# and via2 onto b's metal2. a and b leave on metal2 along y = -14.0, right and left.
+cellname create cmpfilt
+load cmpfilt
+box values 0 0 0 0
+set fl 26.0                                      ;# bar length
+set fr [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        w 0.35 l $fl nx 28 guard 1 viagl 100]
+getcell $fr child 0 0 parent 0 0
+identify XR
+proc fbx {k} { expr {($k - 13.5) * 0.83} }
+# bars k-1 and k joined on metal1 over their end pads (|y| l/2 - 0.055 .. l/2 + 2.05) at end s
+for {set k 27} {$k >= 1} {incr k -1} {
+    set y1 [expr {(27 - $k) % 2 == 0 ? $fl/2 + 0.2 : -$fl/2 - 1.8}]
+    rect m1 [expr {[fbx [expr {$k - 1}]] - 0.125}] $y1 [expr {[fbx $k] + 0.125}] [expr {$y1 + 1.6}]
+}
+set fc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
+box values 0 0 0 0
+getcell $fc child 0 0 parent 0 0
+identify XC1
+# (the cap's metal3 spans x -+15.93, y -+15.2; capm x -15.73 .. 14.27; top plate metal4 from
+# x -15.535)
+set yab [expr {-$fl/2 - 1.0}]
+# a: bar 27's bottom end out to the right
+via1 [fbx 27] $yab
+hwire m2 $yab [expr {[fbx 27] - 0.18}] 16.5
+# b: bar 0's bottom end out to the left, to the island (via2 at -18.75, via3 at -17.95) and the
+# metal4 strap onto the top plate
+via1 [fbx 0] $yab
+hwire m2 $yab -19.05 [expr {[fbx 0] + 0.18}]
+rect m3 -19.05 [expr {$yab - 0.4}] -17.65 [expr {$yab + 0.4}]
+via2 -18.75 $yab
+via3 -17.95 $yab
+hwire m4 $yab -18.2 -15.3 0.6
+# vss: a metal3 tab on the bottom plate's left edge, via2 and via1 in it, metal1 to the ring's
+# left side (x -12.0)
+rect m3 -17.2 1.5 -15.8 2.5
+via2 -16.75 2.0
+via1 -16.75 2.0
+rect m1 -16.93 1.82 -11.9 2.18
+set flt_pins [list \
+    a   1 m2 16.1 [expr {$yab - 0.2}] 16.5 [expr {$yab + 0.2}] \
+    b   2 m2 -19.05 [expr {$yab - 0.2}] -18.45 [expr {$yab + 0.2}] \
+    vss 3 m1 -16.3 1.82 -15.7 2.18 ]
+foreach {n i l x1 y1 x2 y2} $flt_pins { pin $n $i $l $x1 $y1 $x2 $y2 }
+
 # ================================================================ core
 # bias at the origin, the op-amp right of it (its pins face the bias and the comparator),
 # the comparator drawn in core's coordinates (placed at the origin): above the bias, left of
-# the op-amp, its loads across the top (over the op-amp's top right). Core-level straps: ib_op to the op-amp's ib on metal3
+# the op-amp, its loads across the top (over the op-amp's top right); the filter in the gap
+# between the comparator's input and the op-amp, above the bias. Core-level straps: ib_op to the op-amp's ib on metal3
 # (up out of the bias, along its top at y = 24, down the gap), vss on metal2 (bias NMOS ring to
 # the op-amp's vss pin), vdd on metal2/metal1 (bias PMOS vdd track, up the gap to the op-amp's
 # vdd pin); ib_cmp up from its pad on metal2 (x = 38.45, crossing the metal3 strap) and left
-# under the pair to the comparator's ib; the comparator's inp and inn to the op-amp's out and
-# inp pins on metal2; the comparator's edge trunks (vdd, vss) down to the bias's rings.
+# under the pair to the comparator's ib; the op-amp's out pin to the filter's a, the filter's
+# b (outf) to the comparator's inp, and the comparator's inn to the op-amp's inp (vcm), on
+# metal2; the filter's vss onto the comparator's latch ring; the comparator's edge trunks
+# (vdd, vss) down to the bias's rings.
 cellname create core
 load core
 box values 0 0 0 0
 getcell bias child 0 0 parent 0 0
 identify xbias
-set xo 78.0                          ;# op-amp origin (its y = 0 is core's)
+set xo 96.0                          ;# op-amp origin (its y = 0 is core's)
 box values 0 0 0 0
 getcell opamp child 0 0 parent ${xo}um 0
 identify xop
 box values 0 0 0 0
 getcell comparator child 0 0 parent 0 0
 identify xcmp
+# the filter: its ring's left side 1.45 um right of the latch ring's (x 60.7), its ring's top
+# 1.9 um under the loads' ring (y 63.6), its a and b exits at y 32.0, above the vcm strap
+set xf 77.5
+set yf 46.0
+box values 0 0 0 0
+getcell cmpfilt child 0 0 parent ${xf}um ${yf}um
+identify xflt
 foreach {n i y} $op_pins { set opy($n) $y }
 set xg1 [expr {$xo - 1.0}]           ;# vdd riser (metal1) in the gap
 set xg3 [expr {$xo - 1.8}]           ;# ib riser (metal3) in the gap
@@ -1121,8 +1186,20 @@ lbl ib_cmp m2 30.0 24.8
 # forces and reads it, and an extraction that cannot take names from the schematic keeps it
 rect m2 10.0 [expr {$yNnr - 0.2}] 11.0 [expr {$yNnr + 0.2}]
 lbl xbias_nr m2 10.5 $yNnr
-# the comparator's inp to the op-amp's out, its inn to vcm (the op-amp's inp)
-hwire m2 $opy(out) [expr {$xinp - 0.15}] [expr {$xo + 0.6}]
+# the op-amp's out pin to the filter's a (metal2 at y 32.0, metal1 up at x 94.0 beside the vdd
+# riser, metal2 in at y 36.7); the filter's b (outf) to the comparator's inp, down its metal2
+# to y 32.0, named in the top cell (a probe point); the filter's vss (its ring and the cap's
+# bottom plate, via1 at x 60.75) onto the latch ring's right side (metal1 at x 60.7); the
+# comparator's inn to vcm (the op-amp's inp)
+set xfa [expr {$xf + 16.5}]
+set yfab [expr {$yf - 14.0}]
+via1 $xfa $yfab
+vwire m1 $xfa $yfab $opy(out)
+via1 $xfa $opy(out)
+hwire m2 $opy(out) $xfa [expr {$xo + 0.6}]
+vwire m2 $xinp [expr {$yfab - 0.2}] 36.8
+lbl outf m2 $xinp 34.0
+rect m1 60.55 [expr {$yf + 1.82}] [expr {$xf - 16.5}] [expr {$yf + 2.18}]
 hwire m2 $opy(inp) $xinn [expr {$xo + 0.6}]
 # vdd and vss edge trunks down to the bias's PMOS ring (its vdd track at the left side) and
 # NMOS ring (left side)

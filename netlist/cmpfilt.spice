@@ -57,15 +57,7 @@ XR24 r23 r24 vss sky130_fd_pr__res_high_po_0p35 l=26
 XR25 r24 r25 vss sky130_fd_pr__res_high_po_0p35 l=26
 XR26 r25 r26 vss sky130_fd_pr__res_high_po_0p35 l=26
 XR27 r26 r27 vss sky130_fd_pr__res_high_po_0p35 l=26
-XR28 r27 r28 vss sky130_fd_pr__res_high_po_0p35 l=26
-XR29 r28 r29 vss sky130_fd_pr__res_high_po_0p35 l=26
-XR30 r29 r30 vss sky130_fd_pr__res_high_po_0p35 l=26
-XR31 r30 r31 vss sky130_fd_pr__res_high_po_0p35 l=26
-XR32 r31 r32 vss sky130_fd_pr__res_high_po_0p35 l=26
-XR33 r32 r33 vss sky130_fd_pr__res_high_po_0p35 l=26
-XR34 r33 r34 vss sky130_fd_pr__res_high_po_0p35 l=26
-XR35 r34 r35 vss sky130_fd_pr__res_high_po_0p35 l=26
-XR36 r35 b   vss sky130_fd_pr__res_high_po_0p35 l=26
+XR28 r27 b   vss sky130_fd_pr__res_high_po_0p35 l=26
 
 * ---- C: cap_mim_m3_1 30 x 30 um (1.82 pF at tt: 2 fF/um^2 * 30.15^2; 2.04 high, 1.61 low), ----
 * ---- the kit generator's largest unit, drawn over the resistor. Top plate (metal4) on b,   ----
