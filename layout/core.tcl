@@ -1,5 +1,5 @@
-# core: Rapdual's drawn analog block (bias + op-amp + comparator + its input filter), from the kit's Magic
-# device generators. Run from the project root:
+# core: Rapdual's drawn analog block (bias + op-amp + comparator + its input filter), from the
+# kit's Magic device generators. Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 # Writes build/core.gds (top cell core; its blocks are the cells "bias", "opamp",
 # "comparator", the last with its input pair "cmp_pair" and its loads "cmp_rload", and
