@@ -13,23 +13,29 @@
 * comparator's delay, but it lengthens PRE_RD by tau clocks against a fixed 73-clock timeout:
 * tau no larger than the noise needs.
 *
-* Sizing (tau = R*C with the MIM, its wiring, the resistor's own sub-terminal capacitance and
-* the preamp's gates on b; R and C move with their corners):
-*   out's noise through the filter (the integrator's .noise spectrum above 10 kHz through
-*   1/(1 + (2 pi f tau)^2)): 41 uV at ss_cold with tau 2.5 us, 46 at 2.0 us;
-*   kT/C: 38 uV at -40 C with 2.2 pF, 45 uV at 27 C with 2.0 pF.
-*   ss_cold, tau 2.3 us: sqrt(43^2 + 38^2) = 58 uV; with the comparator at 130 uV,
-*   sqrt(2)*142 uV/0.546 mV = 0.37 LSB rms (0.34 with the 119 uV measured there).
-*   R 0.97 MOhm and C 1.82 pF + ~0.15 pF: tau ~1.9 us tt, ~2.3 us ss_cold, ~1.6 us ff_hot.
-*   (A 2.5 pF, 1 MOhm filter would cost 0.8 more PRE_RD clocks at ss_cold for 0.006 LSB.)
+* Sizing. tau = R*C, C being the MIM plus the resistor's own sub-terminal capacitance, the
+* preamp's gates and the drawn wiring on b (0.37 pF at tt); R and C move with their corners.
+* Filtered out-noise and kT/C at ss_cold against tau (the integrator's .noise at out above
+* 10 kHz through 1/(1 + (2 pi f tau)^2), a scratch run of the model bench's noise deck):
+*   tau 1.0 us 66 uV, 2.0 us 46, 2.5 us 41; kT/C 36 uV at -40 C with 2.4 pF.
+* Budget at ss_cold with the comparator at its 130 uV: v_outf^2 <= (154.5 uV)^2 - (130 uV)^2,
+* 84 uV. The drawn filter, read at outf in that deck: 61 uV at ss_cold (tau 1.95 us), so
+*   sigma = sqrt(2)*sqrt(61^2 + 130^2)/546 = 0.37 LSB rms at the budget, 0.33 with the
+*   comparator's own 111 uV (cmp_noise, core extracted); 0.26 at tt, 0.19 at ff_hot.
+* PRE_RD grows by tau: 60 clocks at ss_cold and zero input against 58 without the filter
+* (convert, core extracted, 2026-12-25). 1 MOhm with 2.5 pF (tau 3.1 us at ss_cold) would buy
+* about 0.01 LSB for one more PRE_RD clock.
+* Figures from cmp_noise on the extracted core (2026-12-25): R 0.752 MOhm tt, 0.805 ss_cold,
+* 0.694 ff_hot, 0.624 sf_cold; C 2.19 pF tt, 2.42 ss_cold, 1.98 ff_hot, 1.99 sf_cold;
+* tau 1.65 us tt, 1.95 ss_cold, 1.37 ff_hot and ff_hot_low, 1.24 sf_cold.
 
 .subckt cmpfilt a b vss
 
-* ---- R: 36 segments of res_high_po_0p35, l = 26 (26.9 kOhm each, 0.97 MOhm at tt), drawn ----
-* ---- as one serpentine of 36 bars at 0.83 um pitch in a substrate ring, body to vss.      ----
+* ---- R: 28 segments of res_high_po_0p35, l = 26 (26.9 kOhm each, 0.752 MOhm at tt),     ----
+* ---- drawn as one serpentine of 28 bars at 0.83 um pitch in a substrate ring, body to vss. ----
 * ---- res_high_po, not res_xhigh_po: ngspice keeps its temperature coefficient, and the   ----
 * ---- kit's model makes its thermal noise (4kTR; bench cmp_noise, flt_noise_ratio). 26 um  ----
-* ---- bars make the block ~31 um square, under the MIM below.                               ----
+* ---- bars keep the ring (24 x 31.5 um) under the MIM below.                               ----
 XR1  a   r1  vss sky130_fd_pr__res_high_po_0p35 l=26
 XR2  r1  r2  vss sky130_fd_pr__res_high_po_0p35 l=26
 XR3  r2  r3  vss sky130_fd_pr__res_high_po_0p35 l=26
