@@ -21,8 +21,14 @@
 *   flt_lag_us: outf's lag behind out in the clock-high run, (outf - out)/slope at t_dec: the
 *     filter's delay on the transient ramp (cmp_noise's flt_tau_us from its response).
 *   slope_mv_us: out's slope there (one count of ramp per us).
-* gear with trtol = 1 (the StrongARM's regeneration, known trap) and the step held to 0.05 ns
-* near every clock edge by breakpoints on the clock source; 1 ns elsewhere.
+*   trip_us: the deciding edge's time.
+* gear with trtol = 1 (the StrongARM's regeneration, known trap), the step at most 2 ns: a
+* reference run with the step held to 0.05 ns (tt, 2026-12-25) gave the same figures but for
+* kick_res_after_uv (-52 against -42 uV). No current is read here (the 0.05 ns trap is about
+* a latch held numerically balanced, and the latch regenerates every clock). The held clock is
+* the pulse at equal levels with a 200 us period: with its 1 us period the run stopped on a
+* collapsed step at an edge (note "Filter: kick bench stopped on a flat clock").
+* Figures (core extracted, 2026-12-25), in note "The comparator's input filter (cmpfilt)".
 
 .include $ROOT/netlist/core.spice
 

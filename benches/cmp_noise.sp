@@ -26,6 +26,9 @@
 * flt_noise_ratio: the filter resistor's noise PSD on outf at 1 kHz, less the op-amp's share
 *   (|outf/out|^2 times the PSD on out), over 4kTR, with 4kT taken from a plain 1 MOhm resistor
 *   at the same temperature (1 = a resistor's thermal noise; a noiseless model gives ~0).
+* Figures (core extracted, 2026-12-25): cmp_noise_uv 131.6 tt, 111.4 ss_cold, 154.0 ff_hot,
+*   121.5 sf_cold, 154.6 ff_hot_low; flt_tau_us 1.65, 1.95, 1.37, 1.24, 1.37; flt_noise_ratio
+*   0.998..0.999. About 2 s a corner.
 * Self-contained (one .include, no files read or written). KLU breaks .noise: sparse solver.
 * The noise analysis saves nothing when a .save list is given: no .save here.
 
