@@ -11,7 +11,10 @@ centred on k LSB, as code - 256 vin is judged):
                    positive: the span is short, the converter's gain is high
     offset_lsb   = (T_ideal(1) - T(1)) / LSB
                    positive: the transitions come early, the converter reads high
-Each figure printed is the signed value of largest magnitude (worst()).
+Both ends of each are reported: the least and the greatest INL and DNL (a missing code's
+DNL of -1 and its neighbour's +1 are both seen, whatever rounding makes of them), and the
+number of missing codes: codes k = 1..254 of no width, T(k+1) <= T(k), whose DNL is -1 or
+less. The signed value of largest magnitude (worst()) is kept beside them.
 
 A capture is a code-against-vin sweep written as CSV:
     # rapdual capture ...           comment lines start with '#'
@@ -53,7 +56,8 @@ def ideal_transitions(lsb=LSB):
 
 def analyse(t, lsb=LSB):
     """Figures from the transitions T(1..255) (V). Returns a dict with arrays dnl (254), inl
-    (255) and the worst signed figures."""
+    (255), their least and greatest values (dnl_min, dnl_max, inl_min, inl_max), the number
+    of missing codes, and the worst signed figures."""
     t = np.asarray(t, dtype=float)
     if t.shape != (N_CODES - 1,):
         raise ValueError(f"need {N_CODES - 1} transition levels T(1..255), got {t.shape}")
@@ -72,6 +76,9 @@ def analyse(t, lsb=LSB):
     return {
         "dnl": dnl, "inl": inl, "q": q,
         "dnl_lsb": worst(dnl), "inl_lsb": worst(inl),
+        "dnl_min": float(np.min(dnl)), "dnl_max": float(np.max(dnl)),
+        "inl_min": float(np.min(inl)), "inl_max": float(np.max(inl)),
+        "missing_codes": int(np.count_nonzero(np.diff(t) <= 0)),
         "offset_lsb": float(offset), "gain_err_lsb": float(gain_err),
     }
 

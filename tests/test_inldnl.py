@@ -42,6 +42,38 @@ def test_missing_code_dnl_is_minus_one():
     assert r["dnl_lsb"] == -1.0    # the tie goes to the missing code
 
 
+def test_missing_code_least_dnl_and_count():
+    # one missing code given as transitions: the least DNL is exactly -1, its neighbour's +1
+    # is the greatest, and one code is counted missing, whichever is the larger in magnitude
+    t = T0.copy()
+    t[99] = t[100]                 # T(100) = T(101): code 100 has no width
+    r = inldnl.analyse(t)
+    assert r["dnl_min"] == -1.0
+    assert r["dnl_max"] == pytest.approx(1.0, abs=1e-9)
+    assert r["missing_codes"] == 1
+    # a hair of gain error makes the +1 the larger magnitude: the least is still -1
+    t2 = t * (1 + 1e-7)
+    r2 = inldnl.analyse(t2)
+    assert r2["dnl_min"] == -1.0
+    assert r2["missing_codes"] == 1
+
+
+def test_no_missing_code_when_ideal():
+    r = inldnl.analyse(T0)
+    assert r["missing_codes"] == 0
+    assert r["dnl_min"] == pytest.approx(0, abs=1e-9)
+    assert r["dnl_max"] == pytest.approx(0, abs=1e-9)
+
+
+def test_two_missing_codes_counted():
+    t = T0.copy()
+    t[49] = t[50]                  # code 50 missing
+    t[199] = t[200]                # code 200 missing
+    r = inldnl.analyse(t)
+    assert r["missing_codes"] == 2
+    assert r["dnl_min"] == -1.0
+
+
 def test_missing_code_from_capture():
     r = inldnl.analyse_capture(case("missing_code.csv"))
     # code 100's inputs read 101: T(100) = T(101), code 101 is two steps wide
@@ -119,6 +151,24 @@ def test_worst_dnl_both_orders(wide_first):
     q = (254 - 0.2) / 254
     assert r["dnl_lsb"] == pytest.approx(0.4 / q - 1, abs=1e-9)         # -0.5996
     assert max(r["dnl"]) == pytest.approx(1.4 / q - 1, abs=1e-9)        # +0.4011
+    # both ends are picked right in either order
+    assert r["dnl_min"] == pytest.approx(0.4 / q - 1, abs=1e-9)
+    assert r["dnl_max"] == pytest.approx(1.4 / q - 1, abs=1e-9)
+    assert r["missing_codes"] == 0
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_inl_least_and_greatest_both_orders(high_first):
+    # INL +0.3 LSB at one code and -0.7 LSB at another, in either order along the scale:
+    # both ends are reported, not only the larger magnitude
+    t = T0.copy()
+    a, b = (60, 180) if high_first else (180, 60)
+    t[a] += 0.3 * LSB
+    t[b] -= 0.7 * LSB
+    r = inldnl.analyse(t)
+    assert r["inl_max"] == pytest.approx(0.3, abs=1e-9)
+    assert r["inl_min"] == pytest.approx(-0.7, abs=1e-9)
+    assert r["inl_lsb"] == pytest.approx(-0.7, abs=1e-9)
 
 
 # ---- captures that can't be read ----
