@@ -261,3 +261,71 @@ def test_model_opamp_offset_gain_sign():
     r = inldnl.analyse(rm.transitions(p)[0])
     assert r["gain_err_lsb"] == pytest.approx(254 * 0.004, abs=0.01)
     assert abs(r["inl_lsb"]) < 0.01 and abs(r["dnl_lsb"]) < 0.01
+
+
+# ---- the comparator's filter, the trips as fractional counts, the trim ----
+
+def test_model_trip_fractions_ideal():
+    # ideal integrator: the run-down's crossing lies 96 - (PRE_RD - trip_pre) counts into it
+    # at 0.75 V (the PRE_RD residue carried over), for any comparator trip level
+    for v_cmp in (0.0, 0.3e-3, -0.7e-3):
+        p = rm.ideal_params()
+        p.v_cmp = v_cmp
+        r = rm.convert(p, [0.75], detail=True)
+        pre, tp, td = r["pre_rd"][0], r["trip_pre"][0], r["trip_down"][0]
+        assert pre - 1 < tp <= pre
+        assert r["n2"][0] - 1 < td <= r["n2"][0]
+        assert td == pytest.approx(96 - (pre - tp), abs=1e-6)
+        # out - vg at the end of RUN_UP: vx at the rising edge that ends PRE_RD (the ramp
+        # crossed the trip level at trip_pre - 1/2 clocks into the phase, PRE_RD - trip_pre +
+        # 1/2 counts before that edge) plus 128 counts of (vcm - vin)/RC
+        s = (p.vrefp - p.vcm) / (p.r_int * p.c_int) * rm.T_CLK       # V a count, run-down
+        want = (v_cmp - (pre - tp + 0.5) * s) + 128 * (p.vcm - 0.75) / (p.r_int * p.c_int) * rm.T_CLK
+        assert r["vx_runup"][0] == pytest.approx(want, abs=1e-6 * s)
+
+
+def test_model_filter_lag_cancels():
+    # a 3 us filter delays both trips by 3 clocks of ramp: PRE_RD 3 longer, the codes equal
+    p = rm.ideal_params()
+    base = rm.convert(p, [0.1, 0.25, 0.75, 0.9])
+    p.tau_f = 3e-6
+    lag = rm.convert(p, [0.1, 0.25, 0.75, 0.9])
+    assert lag[0].tolist() == base[0].tolist()
+    assert (lag[2] - base[2]).tolist() == [3, 3, 3, 3]
+
+
+def test_model_test_mode_runs_up_on_ground():
+    # the test mode's run-up on the GND channel: count 288 whatever vin is
+    p = rm.ideal_params()
+    code, n2, pre = rm.convert(p, [0.0, 0.5, 0.9], test_mode=True)
+    assert n2.tolist() == [288, 288, 288]
+
+
+@pytest.mark.parametrize("s_cal", [2304 - 40, 2304 - 7, 2304, 2304 + 1, 2304 + 13, 2304 + 55])
+def test_code_trim_arithmetic(s_cal):
+    # the logic's integer arithmetic equals clamp(288 - round(N2 - d), 0, 255), rounded half
+    # up, with d = (S/8 - 288)(128 + N2)/416
+    n2 = np.arange(1, 322)
+    code = np.clip(288 - n2, 0, 255)
+    got = rm.code_trim(code, n2, s_cal)
+    d = (s_cal / 8 - 288) * (128 + n2) / 416
+    want = np.clip(288 - np.floor(n2 - d + 0.5), 0, 255).astype(int)
+    assert got.tolist() == want.tolist()
+
+
+def test_code_trim_before_calibration_and_count_zero():
+    assert rm.code_trim([64, 192], [224, 96], None).tolist() == [64, 192]
+    assert rm.code_trim([64, 192], [224, 96], -1).tolist() == [64, 192]
+    assert rm.code_trim([0], [0], 2310).tolist() == [0]
+
+
+def test_trim_removes_an_opamp_offset():
+    # 3 mV of op-amp offset on an ideal integrator: 0.25 V reads about 2 counts off
+    # (704 counts/V); the calibration's count sum brings it back within one count
+    p = rm.ideal_params()
+    cal = rm.convert(p, np.zeros(8), test_mode=True, dvos=3e-3)
+    s_cal = int(np.sum(cal[1]))
+    code, n2, _ = rm.convert(p, [0.25, 0.75], dvos=3e-3)
+    assert abs(code[0] - 64) >= 2
+    trimmed = rm.code_trim(code, n2, s_cal)
+    assert np.all(np.abs(trimmed - np.array([64, 192])) <= 1)
