@@ -5,6 +5,9 @@
 * logic's count (N2 as the logic read it, 9 bits) and overrange flag. With {tm} = 1 the
 * conversion runs in test mode: the run-up integrates vss whatever vin is, and count is the
 * raw zero-input count, ideally 288.
+* For the model bench's finer checks it prints cmpin_pre_a, cmpin_pre_b, cmpin_dn_a, cmpin_dn_b
+* (the comparator's input outf at the falling edge a clock before each trip's deciding edge and
+* at it, V) and vx_runup (out - vg at the edge that ends RUN_UP, V).
 * Writes convert_wave.txt (time, out, vg, cmp, sel_in, sel_ref, rst_int), interpolated every
 * 0.5 us half-way between clock edges, for the datasheet's plot of a conversion.
 *
@@ -67,6 +70,8 @@ adac [dsel_in dsel_gnd dsel_ref drst_int dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 .save v(done) v(err) v(sel_ref) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
 .save v(xdut.out) v(xdut.vg) v(cmp) v(rst_int) v(sel_in) v(clk)
 .save v(cn8) v(cn7) v(cn6) v(cn5) v(cn4) v(cn3) v(cn2) v(cn1) v(cn0) v(ovr)
+* the comparator's input, for the model bench's finer checks (model/bench.py)
+.save v(xdut.xcore.outf)
 
 .control
 set num_threads=1
@@ -107,6 +112,28 @@ meas tran tp_on when v(sel_ref)=0.9 rise=1
 meas tran tp_off when v(sel_ref)=0.9 fall=1
 meas tran tr_on when v(sel_ref)=0.9 rise=2
 meas tran tr_off when v(sel_ref)=0.9 fall=2
+* the model bench's finer checks (model/bench.py): the comparator's input outf at the two
+* falling edges around each trip (the deciding edge, half a clock before the rising edge that
+* ends the phase, and the one a clock before it), and out - vg at the rising edge that ends
+* RUN_UP (RUN_DOWN's first). A measure that fails keeps the value set before it, -99: such
+* figures are not printed.
+let te_pb = (floor(tp_off/1u) - 0.5)*1u
+let te_pa = te_pb - 1u
+let te_db = (floor(tr_off/1u) - 0.5)*1u
+let te_da = te_db - 1u
+let te_up = floor(tr_on/1u)*1u
+let m_fpa = -99
+let m_fpb = -99
+let m_fda = -99
+let m_fdb = -99
+let m_oup = -99
+let m_gup = -99
+meas tran m_fpa find v(xdut.xcore.outf) at=$&te_pa
+meas tran m_fpb find v(xdut.xcore.outf) at=$&te_pb
+meas tran m_fda find v(xdut.xcore.outf) at=$&te_da
+meas tran m_fdb find v(xdut.xcore.outf) at=$&te_db
+meas tran m_oup find v(xdut.out) at=$&te_up
+meas tran m_gup find v(xdut.vg) at=$&te_up
 * supply power over the conversion, from the start sample to the end of DONE
 meas tran iavg avg i(vdd) from=11u to=$&tdfall
 * the integrator's peak from the start sample (out starts charged at 1.7 V in IDLE's reset,
@@ -135,6 +162,17 @@ let conv_us = conv_v
 let power_uw = pw
 let out_peak_v = opk
 print n2 pre_rd conv_us power_uw out_peak_v
+let m_ok = (m_fpa gt -98)*(m_fpb gt -98)*(m_fda gt -98)*(m_fdb gt -98)*(m_oup gt -98)*(m_gup gt -98)
+if m_ok gt 0.5
+  let cmpin_pre_a = m_fpa
+  let cmpin_pre_b = m_fpb
+  let cmpin_dn_a = m_fda
+  let cmpin_dn_b = m_fdb
+  let vx_runup = m_oup - m_gup
+  print cmpin_pre_a cmpin_pre_b cmpin_dn_a cmpin_dn_b vx_runup
+else
+  echo "convert: a measure of the model bench's finer checks did not complete; not printed"
+end
 * the conversion for the datasheet: every 0.5 us, half-way between clock edges, from 0 to
 * tstop (digital lines at their settled levels), about 1100 rows
 set tplot = $curplot

@@ -407,6 +407,43 @@ def trim_draws(p: Params, noise: Noise, sigma_os, sigma_cmp, n_parts, seed,
     return out
 
 
+_TABLES = ("vin_grid", "i_in", "i_gnd", "i_ref", "vx_grid", "out_of_vx", "vg_of_vx",
+           "leak_out_grid", "leak_i")
+_SCALARS = ("vcm", "vrefp", "c_int", "r_int", "v_cmp", "t_cmp", "vx_rst", "tau_f")
+
+
+def save_params(path, p: Params, noise: Noise, extra=None):
+    """A corner's model (tables, injection, filter), its noise and any extra figures, as
+    numpy's .npz (written by the model bench, read by tools/production_trim.py)."""
+    data = {k: np.asarray(getattr(p, k), dtype=float) for k in _TABLES}
+    data.update({k: np.array(float(getattr(p, k))) for k in _SCALARS})
+    for (a, b), q in p.q_event.items():
+        data[f"q_{a}_{b}"] = np.asarray(q, dtype=float)
+    data.update({"noise_sigma_cmp": np.array(noise.sigma_cmp),
+                 "noise_sigma_outf": np.array(noise.sigma_outf),
+                 "noise_tau": np.array(noise.tau), "noise_s_i": np.array(noise.s_i)})
+    for k, v in (extra or {}).items():
+        data[f"extra_{k}"] = np.array(float(v))
+    np.savez(path, **data)
+
+
+def load_params(path):
+    """(Params, Noise with no generator, extra dict) from save_params' file."""
+    z = np.load(path)
+    kw = {k: z[k] for k in _TABLES}
+    kw.update({k: float(z[k]) for k in _SCALARS})
+    q = {}
+    for k in z.files:
+        if k.startswith("q_"):
+            a, b = k[2:].split("_")
+            q[(a, b)] = z[k]
+    p = Params(q_event=q, **kw)
+    noise = Noise(sigma_cmp=float(z["noise_sigma_cmp"]), sigma_outf=float(z["noise_sigma_outf"]),
+                  tau=float(z["noise_tau"]), s_i=float(z["noise_s_i"]), rng=None)
+    extra = {k[6:]: float(z[k]) for k in z.files if k.startswith("extra_")}
+    return p, noise, extra
+
+
 def transitions(p: Params, lo=-0.06, hi=1.06, grid_step=1 / 256 / 8, iters=24):
     """Code transition levels T(k), k = 1..255: the input at which the code first reaches k,
     by a grid sweep and then bisection on every k at once. Returns T (V, nan where not found)
