@@ -34,8 +34,11 @@ Decks (ngspice -b, one thread each; the conversion runs beside the others, two a
     opamp_mm_K    bias + opamp schematic as benches/opamp_offset.sp, mismatch on, seed K =
                   1..100 (the sign-off's samples' seeds): the op-amp's offset
     cmp_mm_K      bias + comparator schematic as benches/cmp_offset.sp, mismatch on, seed
-                  K = 1..30, its ramp cut to vcm +- 4.5 mV (the same 0.25 mV steps; a seed
-                  whose trip lies outside is run again on the whole +- 15 mV ramp)
+                  K = 1..30, its ramp cut to vcm +- 4.5 mV (the same 0.25 mV steps on the same
+                  lattice from the same 4 us start; a seed whose trip lies outside is run again
+                  on the whole +- 15 mV ramp). At tt 29 of the 30 seeds read as the sign-off's
+                  samples; seed 19 reads 0.25 mV higher (its trip 20 us into the cut ramp,
+                  60 us into the whole: note "Model: silicon accuracy")
     convert       benches/convert.sp as it stands, with this corner's header and netlist,
                   at vin = 0.75 V
 
