@@ -85,8 +85,9 @@ Figures from the model (prints `name = number` lines):
     model_runup_vx     out - vg at the rising edge that ends RUN_UP, model minus transistors, in
                        counts of the run-down slope
 and the extracted parameters. Writes model_transitions.csv, model_params.txt,
-model_offsets.csv (seed, opamp_vos_mv, cmp_vos_mv) and model_params.npz (the model's tables and
-noise, for tools/production_trim.py) into $SIGNOFF_DIR. Exits non-zero if a simulation fails or
+model_offsets.csv (seed, opamp_vos_mv, cmp_vos_mv) and model_params.npz (the model's tables,
+noise and offset spreads, for tools/production_trim.py and tester/make_windows.py) into
+$SIGNOFF_DIR. Exits non-zero if a simulation fails or
 a figure can't be read, and if the mismatch draws show no spread.
 """
 

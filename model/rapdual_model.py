@@ -368,15 +368,19 @@ def code_trim(code, n2, s_cal):
 
 
 def trim_draws(p: Params, noise: Noise, sigma_os, sigma_cmp, n_parts, seed,
-               vins=(0.0, 0.25, 0.75)):
+               vins=(0.0, 0.25, 0.75), dvos=None):
     """Trimmed accuracy over the model's draws: n_parts parts, each with an op-amp offset
     N(0, sigma_os) and a comparator offset N(0, sigma_cmp) about the model's own (extracted,
     mismatch-free) values, noise on every conversion; a calibration of 8 noisy test-mode
-    conversions, then one noisy conversion at each input. Returns a dict: for each input the
-    share (%) of parts with |code_trim - 256 vin| <= 1 and with |code - 256 vin| <= 1, the
-    parts whose calibration was abandoned, the conversions that erred."""
+    conversions, then one noisy conversion at each input. dvos, if given, replaces the drawn
+    op-amp offsets (one value for every part, or one a part). Returns a dict: for each input
+    the share (%) of parts with |code_trim - 256 vin| <= 1 and with |code - 256 vin| <= 1, each
+    part's code, code_trim and error flag; the parts whose calibration was abandoned, each
+    part's offsets and calibration sum S (-1: abandoned)."""
     rng = np.random.default_rng(seed)
-    dvos = rng.normal(0.0, sigma_os, n_parts)
+    drawn = rng.normal(0.0, sigma_os, n_parts)
+    dvos = drawn if dvos is None else np.broadcast_to(np.asarray(dvos, dtype=float),
+                                                      (n_parts,)).copy()
     dvc = rng.normal(0.0, sigma_cmp, n_parts)
     noise.rng = rng
     nv = len(vins)
@@ -403,7 +407,7 @@ def trim_draws(p: Params, noise: Noise, sigma_os, sigma_cmp, n_parts, seed,
         ok_t = (~e) & (np.abs(ct - ideal) <= 1)
         ok_u = (~e) & (np.abs(c - ideal) <= 1)
         out[v] = {"trim_pct": 100.0 * np.mean(ok_t), "untrim_pct": 100.0 * np.mean(ok_u),
-                  "errors": int(np.count_nonzero(e)), "code": c, "code_trim": ct}
+                  "errors": int(np.count_nonzero(e)), "code": c, "code_trim": ct, "error": e}
     return out
 
 

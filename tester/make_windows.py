@@ -1,191 +1,173 @@
 #!/usr/bin/env python3
-"""Make tester/windows.csv, the production tester's windows, from runs' corner results.
+"""Make the production tester's windows (tester/windows.csv) from the spreads, and put the
+model's draws through them (tester/model_yield.csv).
 
-Usage: python3 tester/make_windows.py RUN_DIR [RUN_DIR ...] --describe "RUN" [--out FILE]
+Usage (from the project's root, after the model bench has run at every corner):
+    python3 tester/make_windows.py [--run build/signoff/rapdual] [--model-run CORNER=DIR ...]
+                                   --describe "WHICH RUNS"
 
-A RUN_DIR is a run's folder: a sign-off run (build/signoff/rapdual after `signoff run
-signoff/rapdual.toml`) or a `signoff sim signoff/rapdual.toml convert ... --out DIR` run.
-Both leave spec/values.csv (row, where, value, ...) and each conversion's folder
-spec/convert/<where, blanks and '=' as '_'>/run.log with the bench's `name = value` lines.
-Read from them, per corner:
-  v075, v025  the code at vin = 0.75 V and 0.25 V, tm = 0: 256*vin + the value of a row on
-              convert.code_err_lsb (the configuration maps rows to figures);
-  zero        the test-mode count: `count` printed by a conversion at tm = 1 (any vin). Where
-              a corner has none, the run-down count `n2` of its zero-input conversion (vin = 0,
-              tm = 0; the sign-off makes one at every corner for conversion_time) stands in,
-              and the file says so. The two differ only in the run-up's path to vss (the
-              ground switch, or the input switch and the 10 kOhm source at 0 V): about 57 nA
-              through some 12 kOhm, 0.7 mV against the 1.125 V run-up, 0.2 count.
-The first RUN_DIR that has a point gives it; a tm = 1 count anywhere beats an n2 stand-in.
+Each corner's model comes from the model bench's run folder RUN/spec/model/CORNER
+(model_params.npz: tables, filter, noise, the offsets' spreads), or from --model-run.
 
-Window = the corner's figure +- GUARD, cut to the bound the specification allows:
-  - v075: code 192 +- 2 (row convert_075, every corner);
-  - v025: code 64 +- 2 (row convert_025, at tt). The specification bounds 0.25 V at tt only;
-    the tester holds every corner to the same bound, since the error budget (1 count at
-    0.75 V, at 448 counts/V of virtual-ground error) scales by 704/448 to 1.6 counts at
-    0.25 V, inside it. A corner without a result there gets the bound itself, and says so;
-  - zero: count 288 +- 2 (the code rows' +-2 LSB on the raw count).
-GUARD = 1 count: the PRE_RD residue (0 <= e < 1 count) carried into the run-down moves the
-result by one count for a change of the analog error smaller than one count.
-A corner whose own figure lies outside its bound gets no window: the script fails, and so
-it does when a corner has no result for v075 or zero.
+The production sequence (benches/trim.sp): a calibration (8 test-mode conversions: cal_n0, the
+mean of their counts), then vin = 0.25 V and 0.75 V, judged on code_trim.
+
+Windows, per corner:
+  zero  cal_n0 within N0 +- w, where N0 is the model's mean of cal_n0 for a part with no
+        mismatch (over 2000 noise draws) and
+            w = k0 x 3 sigma_os + 3 sigma_N0 + 0.5
+        k0 the counts per volt of op-amp offset at zero input (the model's: a line through its
+        noiseless test-mode counts over +-6 mV; about 832),
+        sigma_os the op-amp's offset spread at the corner (the model bench's 100 seeds),
+        sigma_N0 the spread of cal_n0 from decision noise alone (the same 2000 draws), and half
+        a count for the count's quantization (cal_n0 follows the offset in steps, dithered by
+        the noise, within half a count of a straight line);
+  v025  code_trim 64 +- 2 (the specification's +-2 LSB, judged after the trim);
+  v075  code_trim 192 +- 2.
+
+The model's draws through the same windows, per corner: 4000 parts (numpy seed 1, as the model
+bench's trim rows), op-amp and comparator offsets from the corner's spreads, noise on every
+conversion. A part is good when its calibration completes, neither conversion errs, code_trim
+is within +-2 LSB at both inputs and its op-amp offset (the model's own plus its draw) is within
+the specification's 7 mV. Written: good parts and the share of them the windows reject, bad
+parts and how many pass; and a bad part: op-amp offsets of +-10 mV and +-14 mV (well past
+7 mV), 200 noise draws each, with the share rejected.
+
+Both files are generated: their first line names this script and the runs.
 """
 import argparse
-import csv
 import os
-import re
 import sys
-import tomllib
 
-GUARD = 1
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import rapdual_model as rm  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "ff_hot_low"]
-# point -> (ideal, +-bound, figure, what)
-POINTS = {
-    "zero": (288, 2, "count", "test-mode count (tm = 1)"),
-    "v025": (64, 2, "code", "code at vin = 0.25 V"),
-    "v075": (192, 2, "code", "code at vin = 0.75 V"),
-}
+SPEC_VOS = 7e-3          # the specification's op-amp offset bound (|mean| + 3 sigma)
+CODES = {"v025": (0.25, 64, 2), "v075": (0.75, 192, 2)}
+N_PARTS, SEED = 4000, 1
+N_NOISE = 2000
+BAD_VOS = (10e-3, -10e-3, 14e-3, -14e-3)
+N_BAD = 200
 
 
-def load_rows(path, seen=None):
-    """[[spec]] rows of a sign-off configuration and its includes: name -> row."""
-    seen = seen if seen is not None else set()
-    with open(path, "rb") as f:
-        cfg = tomllib.load(f)
-    rows = {}
-    inc = cfg.get("include")
-    for p in ([inc] if isinstance(inc, str) else (inc or [])):
-        if p not in seen:
-            seen.add(p)
-            rows.update(load_rows(p, seen))
-    for s in cfg.get("spec", []):
-        rows[s["name"]] = s
-    return rows
+def cal_counts(p, noise, dvos, n, seed):
+    """n noisy calibrations (8 test-mode conversions each) of a part with op-amp offset dvos:
+    cal_n0 (nan where abandoned)."""
+    noise.rng = np.random.default_rng(seed)
+    r = rm.convert(p, np.zeros(n * rm.N_CAL), test_mode=True, detail=True,
+                   dvos=np.full(n * rm.N_CAL, dvos), noise=noise)
+    n2 = r["n2"].reshape(n, rm.N_CAL).astype(float)
+    bad = np.any((r["error"] | r["overrange"]).reshape(n, rm.N_CAL), axis=1)
+    return np.where(bad, np.nan, n2.mean(axis=1))
 
 
-def parse_where(where):
-    """'tt tm=1.0 vin=0.5' -> ('tt', {'tm': 1.0, 'vin': 0.5}); None for samples, statistics."""
-    if "sample" in where or "," in where:
-        return None
-    parts = where.split()
-    if not parts:
-        return None
-    params = {}
-    for p in parts[1:]:
-        if "=" not in p:
-            return None
-        k, v = p.split("=", 1)
-        try:
-            params[k] = float(v)
-        except ValueError:
-            return None
-    return parts[0], params
+def windows(p, noise, extra):
+    """The corner's windows: {point: (lo, hi, how)}."""
+    s_os = extra["opamp_vos_sigma"]
+    n0 = cal_counts(p, noise, 0.0, N_NOISE, 11)
+    if np.any(np.isnan(n0)):
+        raise SystemExit("make_windows: a calibration with no mismatch was abandoned")
+    # counts per volt of op-amp offset at zero input: a line through noiseless test-mode
+    # counts at 49 offsets over +-6 mV (each count an integer; the line averages the steps)
+    dv = np.linspace(-6e-3, 6e-3, 49)
+    c = rm.convert(p, np.zeros(dv.size), test_mode=True, dvos=dv)[1]
+    k0 = float(np.polyfit(dv, c, 1)[0])
+    center, s_n0 = float(np.mean(n0)), float(np.std(n0, ddof=1))
+    w = k0 * 3 * s_os + 3 * s_n0 + 0.5
+    out = {"zero": (center - w, center + w,
+                    f"N0 {center:.3f} +- ({k0:.0f} counts/V x 3 x {s_os * 1e3:.3f} mV + "
+                    f"3 x {s_n0:.3f} + 0.5) = +-{w:.2f}")}
+    for pt, (vin, ideal, tol) in CODES.items():
+        out[pt] = (ideal - tol, ideal + tol, f"code_trim {ideal} +-{tol} (specification)")
+    return out, k0
 
 
-def log_figures(path):
-    """`name = value` lines of a run's log (ngspice's print), the last of each name."""
-    figs = {}
-    with open(path, errors="replace") as f:
-        for ln in f:
-            m = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", ln)
-            if m:
-                figs[m.group(1)] = float(m.group(2))
-    return figs
-
-
-def gather(run, rows):
-    """{(corner, point): (value, source, stand_in)} from one run folder."""
-    vals = os.path.join(run, "spec", "values.csv")
-    if not os.path.exists(vals):
-        sys.exit(f"make_windows: {vals} is missing (a run's folder holds spec/values.csv)")
-    got, runs = {}, {}
-    with open(vals) as f:
-        for r in csv.DictReader(f):
-            spec = rows.get(r["row"])
-            w = parse_where(r["where"])
-            if spec is None or w is None or not spec["figure"].startswith("convert."):
-                continue
-            corner, params = w
-            runs[r["where"]] = (corner, params)
-            vin, tm = params.get("vin"), params.get("tm", 0.0)
-            if (spec["figure"] == "convert.code_err_lsb" and tm == 0 and vin in (0.25, 0.75)
-                    and r["value"] not in ("", None)):
-                point = "v025" if vin == 0.25 else "v075"
-                got.setdefault((corner, point), (256 * vin + float(r["value"]),
-                                                 f"convert.code_err_lsb at {r['where']}", False))
-    # the count in test mode, or n2 at zero input, from each conversion's own log
-    for where, (corner, params) in sorted(runs.items()):
-        tm, vin = params.get("tm", 0.0), params.get("vin")
-        if tm != 1 and vin != 0:
-            continue
-        log = os.path.join(run, "spec", "convert", where.replace(" ", "_").replace("=", "_"),
-                           "run.log")
-        if not os.path.exists(log):
-            sys.exit(f"make_windows: {log} is missing (the conversion at {where})")
-        figs = log_figures(log)
-        if tm == 1:
-            if "count" not in figs:
-                sys.exit(f"make_windows: {log}: a test-mode conversion that prints no count")
-            got[(corner, "zero")] = (figs["count"], f"count at {where}", False)
-        elif (corner, "zero") not in got:
-            if "n2" not in figs:
-                sys.exit(f"make_windows: {log}: a zero-input conversion that prints no n2")
-            got[(corner, "zero")] = (figs["n2"], f"n2 at {where} (stand-in: tm = 0, vin = 0)",
-                                     True)
-    return got
+def through(p, noise, extra, win, dvos=None, n=N_PARTS, seed=SEED):
+    """The model's draws through the windows: (rejected, good) per part."""
+    d = rm.trim_draws(p, noise, extra["opamp_vos_sigma"], extra["cmp_vos_sigma"], n, seed,
+                      vins=(0.25, 0.75), dvos=dvos)
+    cal_ok = d["s_cal"] >= 0
+    n0 = np.where(cal_ok, d["s_cal"] / 8.0, np.nan)
+    lo, hi, _ = win["zero"]
+    rej = ~cal_ok | ~((n0 >= lo) & (n0 <= hi))
+    good = cal_ok & (np.abs(extra["opamp_vos"] + d["dvos"]) <= SPEC_VOS)
+    for pt, (vin, ideal, tol) in CODES.items():
+        e, ct = d[vin]["error"], d[vin]["code_trim"]
+        lo, hi, _ = win[pt]
+        rej |= e | (ct < lo) | (ct > hi)
+        good &= ~e & (np.abs(ct - ideal) <= tol)
+    return rej, good, n0
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("runs", nargs="+")
-    ap.add_argument("--config", default="signoff/rapdual.toml")
-    ap.add_argument("--describe", required=True, help="the runs read: commands and date")
-    ap.add_argument("--out", default="tester/windows.csv")
-    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--run", default="build/signoff/rapdual")
+    ap.add_argument("--model-run", action="append", default=[],
+                    help="CORNER=DIR: the model bench's run folder at that corner")
+    ap.add_argument("--describe", required=True, help="the runs, for the files' first line")
+    ap.add_argument("--out", default="tester")
+    ap.add_argument("--corners", default=",".join(CORNERS),
+                    help="a subset, while working (the committed files hold all five)")
     a = ap.parse_args()
     corners = [c for c in a.corners.split(",") if c]
-    rows = load_rows(a.config)
-    got = {}
-    for run in a.runs:
-        for k, (v, src, stand_in) in gather(run, rows).items():
-            old = got.get(k)
-            if old is None or (old[2] and not stand_in):
-                got[k] = (v, f"{run}: {src}", stand_in)
-
-    out, bad = [], []
-    for corner in corners:
-        for point, (ideal, bound, fig, what) in POINTS.items():
-            lo_b, hi_b = ideal - bound, ideal + bound
-            if (corner, point) in got:
-                v, src, stand_in = got[(corner, point)]
-                if not lo_b <= v <= hi_b:
-                    bad.append(f"{corner} {point}: {v:g} outside {lo_b}..{hi_b} ({src})")
-                    continue
-                lo, hi = max(lo_b, v - GUARD), min(hi_b, v + GUARD)
-                note = f"result {v:g} +-{GUARD}, cut to {lo_b}..{hi_b}"
-                if stand_in:
-                    note += "; n2 at zero input stands in for the test-mode count"
-                ref = f"{v:g}"
-            elif point == "v025":
-                lo, hi, src, ref = lo_b, hi_b, "no result in the runs read", ""
-                note = f"the bound {lo_b}..{hi_b} itself: no result at this corner"
-            else:
-                sys.exit(f"make_windows: no {what} for {corner} in {', '.join(a.runs)}")
-            out.append({"corner": corner, "point": point, "figure": fig, "lo": f"{lo:g}",
-                        "hi": f"{hi:g}", "result": ref, "note": note, "source": src})
-    if bad:
-        sys.exit("make_windows: no window where a corner's own result breaks its bound:\n  "
-                 + "\n  ".join(bad))
-    with open(a.out, "w", newline="") as f:
-        f.write("# generated by tester/make_windows.py; do not edit. Rerun it after a new "
-                "sign-off run (see its docstring).\n")
-        f.write(f"# corner results from: {a.describe} ({', '.join(a.runs)})\n")
-        f.write(f"# window = corner result +-{GUARD} count (guard band: the PRE_RD residue), cut "
-                "to the specification's +-2 about the ideal (count 288, codes 64 and 192)\n")
-        wr = csv.DictWriter(f, fieldnames=list(out[0]))
-        wr.writeheader()
-        wr.writerows(out)
-    print(f"make_windows: {len(out)} windows written to {a.out}")
+    mfold = {c: os.path.join(a.run, "spec", "model", c) for c in CORNERS}
+    for item in a.model_run:
+        c, _, d = item.partition("=")
+        if c not in CORNERS or not d:
+            sys.exit(f"make_windows: --model-run {item!r}: CORNER=DIR, CORNER one of {CORNERS}")
+        mfold[c] = d
+    head = (f"# generated by tester/make_windows.py from the model bench's runs ({a.describe}); "
+            "do not edit")
+    wrows, yrows = [], []
+    for c in corners:
+        npz = os.path.join(mfold[c], "model_params.npz")
+        if not os.path.exists(npz):
+            sys.exit(f"make_windows: {npz} is missing (the model bench at {c})")
+        p, noise, extra = rm.load_params(npz)
+        # the model's own op-amp offset (extracted, mismatch-free): vg - vcm at vx = 0
+        extra["opamp_vos"] = float(np.interp(0.0, p.vx_grid, p.vg_of_vx) - p.vcm)
+        win, k0 = windows(p, noise, extra)
+        for pt, (lo, hi, how) in win.items():
+            fig = "cal_n0" if pt == "zero" else ("code_trim_1" if pt == "v025" else
+                                                  "code_trim_2")
+            wrows.append(f"{c},{pt},{fig},{lo:.3f},{hi:.3f},\"{how}\"")
+        rej, good, _ = through(p, noise, extra, win)
+        ng, nb = int(good.sum()), int((~good).sum())
+        gr, bp = int((good & rej).sum()), int((~good & ~rej).sum())
+        yrows.append(f"{c},population,{N_PARTS},{ng},{gr},{100.0 * gr / max(ng, 1):.3f},{nb},{bp},"
+                     f"\"good parts rejected {gr} of {ng}; bad parts passed {bp} of {nb}\"")
+        print(f"{c}: zero window {win['zero'][0]:.2f}..{win['zero'][1]:.2f}; good parts "
+              f"rejected {gr} of {ng} ({100.0 * gr / max(ng, 1):.2f} %), bad parts passed "
+              f"{bp} of {nb}")
+        for v in BAD_VOS:
+            rej_b, good_b, n0_b = through(p, noise, extra, win, dvos=v, n=N_BAD, seed=SEED + 1)
+            r = int(rej_b.sum())
+            n0s = n0_b[~np.isnan(n0_b)]
+            rng_txt = (f"cal_n0 {n0s.min():.2f}..{n0s.max():.2f}" if n0s.size else
+                       "every calibration abandoned")
+            yrows.append(f"{c},bad_vos_{v * 1e3:+.0f}mV,{N_BAD},{int(good_b.sum())},,,"
+                         f"{N_BAD},{N_BAD - r},\"op-amp offset {v * 1e3:+.0f} mV: {rng_txt}; "
+                         f"rejected {r} of {N_BAD}\"")
+            print(f"{c}: bad part, op-amp offset {v * 1e3:+.0f} mV: {rng_txt}, rejected {r} of "
+                  f"{N_BAD}")
+    with open(os.path.join(a.out, "windows.csv"), "w") as f:
+        f.write(head + "\n")
+        f.write("# zero: cal_n0 (mean of the calibration's 8 counts) within the model's N0 +- "
+                "(counts/V x 3 sigma_os + 3 sigma of cal_n0 from noise + 0.5); codes: code_trim "
+                "within the specification's +-2 LSB\n")
+        f.write("corner,point,figure,lo,hi,how\n")
+        f.write("\n".join(wrows) + "\n")
+    with open(os.path.join(a.out, "model_yield.csv"), "w") as f:
+        f.write(head + "\n")
+        f.write(f"# the model's draws through tester/windows.csv: {N_PARTS} parts (numpy seed "
+                f"{SEED}); good = calibration completes, no error, |code_trim - 256 vin| <= 2 at "
+                "0.25 and 0.75 V, |op-amp offset| <= 7 mV\n")
+        f.write("corner,what,n,good,good_rejected,good_rejected_pct,bad,bad_passed,note\n")
+        f.write("\n".join(yrows) + "\n")
 
 
 if __name__ == "__main__":
