@@ -63,31 +63,35 @@ one before it) with the trip level read on v(xc.outf). out - vg at the rising ed
 RUN_UP, in counts of the run-down slope.
 
 ## Figures (model bench, `signoff sim signoff/rapdual.toml model --corner C`, 2026-12-25,
-## core with the filter drawn and extracted)
+## core with the filter drawn and extracted; tt, ss_cold, ff_hot before the merge of the
+## logic's cal and code_trim, sf_cold and ff_hot_low after it)
 
-| figure | tt | ss_cold | ff_hot | row |
-|---|---|---|---|---|
-| decision_noise_lsb (estimate) | 0.259 | 0.334 | 0.192 | <= 0.4 |
-| - outf at one decision, uV | 77.8 | 64.4 | 94.4 | |
-| - comparator (cmp_noise_uv), uV | 131.6 | 111.4 | 154.0 | |
-| - input current, counts | 0.019 | 0.022 | 0.016 | |
-| one count of ramp, mV | 0.838 | 0.547 | 1.334 | |
-| opamp_vos mean / sigma, mV (100 seeds) | -0.126 / 1.089 | -0.128 / 1.092 | -0.132 / 1.156 | |
-| cmp_vos mean / sigma, mV (30 seeds) | 0.100 / 0.868 | 0.117 / 0.878 | 0.150 / 0.829 | |
-| pre_rd_3sigma, clocks | 64 | 68 | 61 | <= 71 |
-| pre_rd_linear_wc, clocks | 66 | 71 | 63 | |
-| op-amp budget for 71 clocks, mV | 9.15 | 5.27 | 14.8 | |
-| trim_000 / 025 / 075, % (model's draws) | 99.28 / 99.43 / 99.78 | 99.25 / 99.25 / 99.58 | 99.48 / 99.78 / 99.98 | >= 99 |
-| untrimmed 000 / 025 / 075, % | 89.6 / 91.2 / 98.1 | 89.3 / 90.3 / 97.5 | 88.5 / 90.5 / 98.2 | |
-| model_trip_pre_rd, count | -0.013 | -0.014 | -0.011 | +-0.2 |
-| model_trip_run_down, count | -0.014 | -0.014 | -0.012 | +-0.2 |
-| model_runup_vx, count | 0.036 | 0.028 | 0.050 | +-0.1 |
-| INL least / greatest, LSB | 0.000 / 0.014 | 0.000 / 0.018 | 0.000 / 0.011 | +-1 |
-| missing_codes | 0 | 0 | 0 | 0 |
-| flt_tau_us | 1.650 | 1.950 | 1.374 | |
-| bench CPU (user + sys), min | 5.56 | 6.29 | 5.64 | |
+| figure | tt | ss_cold | ff_hot | sf_cold | ff_hot_low | row |
+|---|---|---|---|---|---|---|
+| decision_noise_lsb (estimate) | 0.259 | 0.334 | 0.192 | 0.211 | 0.193 | <= 0.4 |
+| - outf at one decision, uV | 77.8 | 64.4 | 94.4 | 73.3 | 94.6 | |
+| - comparator (cmp_noise_uv), uV | 131.6 | 111.4 | 154.0 | 121.5 | 154.6 | |
+| - input current, counts | 0.019 | 0.022 | 0.016 | 0.016 | 0.016 | |
+| one count of ramp, mV | 0.838 | 0.547 | 1.334 | 0.955 | 1.334 | |
+| opamp_vos mean / sigma, mV (100 seeds) | -0.126 / 1.089 | -0.128 / 1.092 | -0.132 / 1.156 | -0.139 / 1.123 | -0.132 / 1.156 | |
+| cmp_vos mean / sigma, mV (30 seeds) | 0.100 / 0.868 | 0.117 / 0.878 | 0.150 / 0.829 | 0.125 / 0.870 | 0.117 / 0.779 | |
+| pre_rd_3sigma, clocks | 64 | 68 | 61 | 63 | 61 | <= 71 |
+| pre_rd_linear_wc, clocks | 66 | 71 | 63 | 65 | 63 | |
+| op-amp budget for 71 clocks, mV | 9.15 | 5.27 | 14.8 | 10.7 | 14.7 | |
+| trim_000, % (model's draws) | 99.28 | 99.25 | 99.48 | 99.53 | 99.45 | >= 99 |
+| trim_025, % | 99.43 | 99.25 | 99.78 | 99.70 | 99.45 | >= 99 |
+| trim_075, % | 99.78 | 99.58 | 99.98 | 99.85 | 99.95 | >= 99 |
+| untrimmed 000 / 025 / 075, % | 89.6 / 91.2 / 98.1 | 89.3 / 90.3 / 97.5 | 88.5 / 90.5 / 98.2 | 88.5 / 90.8 / 98.4 | 90.6 / 90.5 / 98.4 | |
+| model_trip_pre_rd, count | -0.013 | -0.014 | -0.011 | -0.014 | -0.010 | +-0.2 |
+| model_trip_run_down, count | -0.014 | -0.014 | -0.012 | -0.014 | -0.011 | +-0.2 |
+| model_runup_vx, count | 0.036 | 0.028 | 0.050 | 0.036 | 0.052 | +-0.1 |
+| INL least / greatest, LSB | 0.000 / 0.014 | 0.000 / 0.018 | 0.000 / 0.011 | 0.000 / 0.019 | -0.003 / 0.000 | +-1 |
+| missing_codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| model / transistor code at 0.75 V | 193 / 192 | 192 / 192 | 192 / 192 | 192 / 192 | 192 / 192 | +-1 |
+| flt_tau_us | 1.650 | 1.950 | 1.374 | 1.240 | 1.373 | |
+| bench CPU (user + sys), min | 5.56 | 6.29 | 5.64 | 5.85 | 5.06 | |
 
-Every row met at these three corners. The trimmed shares at ss_cold keep 0.25 % over the row
+Every row met at the five corners. The trimmed shares at ss_cold keep 0.25 % over the row
 (10 of 4000 parts); the binomial sigma at 4000 is 0.16 %. pre_rd_3sigma at ss_cold keeps 3
 clocks: the op-amp's |mean| + 3 sigma may grow to 5.27 mV there (3.40 mV today).
 
@@ -107,6 +111,9 @@ barely moves with temperature: per seed, the op-amp's mismatch at ff_hot is 1.06
 
 ## Misses and cost
 
-No row missed. The bench's CPU time is 5.6 to 6.3 min a corner (it was 3.4 min at tt before
+No row missed. The comparator's own noise from cmp_noise leaves out the StrongARM's
+regeneration noise (its deck's hand estimate: 40 to 62 uV at tt); with 62 uV added at every
+corner ss_cold reads sqrt(2 (64.4^2 + 111.4^2 + 62^2))/546.7 = 0.37 LSB rms, still under 0.4.
+The bench's CPU time is 5.1 to 6.3 min a corner (it was 3.4 min at tt before
 these additions): 100 op-amp decks (0.37 s each) and 30 comparator decks (2.7 s each) add about
 2 min, the comparator trip deck doubled (14 to 28 s at tt, 38 s at ss_cold).
