@@ -31,9 +31,9 @@ xc.xcmp.xa to xc.xcmp_xa), independent at each decision. sigma^2 = (2 v_cmp^2 + 
 Offsets. Inside the bench, with this corner's header made a mismatch sample's
 (MC_MM_SWITCH=1, `.option seed=K`): benches/opamp_offset.sp as it stands for K = 1..100, and
 benches/cmp_offset.sp for K = 1..30 with its ramp cut to vcm +- 4.5 mV (same 0.25 mV steps on the
-same lattice, same 4 us start). The op-amp's seeds 1..3 at tt equal the sign-off's samples
-(`signoff sim ... opamp_offset --corner tt --samples 3`: 0.57746, -1.34890, -0.11515 mV, to
-all printed digits). The comparator's: 29 of 30 seeds equal the sign-off's 30 samples at tt
+same lattice, same 4 us start). The op-amp's 100 seeds at tt equal the sign-off's 100 samples
+within 5e-7 mV, the printed digits (`signoff sim ... opamp_offset --corner tt --samples 100`,
+2026-12-25, read by tools/production_trim.py; seeds 1..3: 0.57746, -1.34890, -0.11515 mV). The comparator's: 29 of 30 seeds equal the sign-off's 30 samples at tt
 (`signoff sim ... cmp_offset --corner tt --samples 30`, 2026-12-25); seed 19 reads -0.50 mV
 against -0.75: its trip comes 20 us into the cut ramp against 60 us into the whole one, and the
 comparator's decision that close to its trip still moves 20 us after the start (not traced further). The spreads agree (sign-off
