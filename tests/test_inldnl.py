@@ -329,3 +329,22 @@ def test_trim_removes_an_opamp_offset():
     assert abs(code[0] - 64) >= 2
     trimmed = rm.code_trim(code, n2, s_cal)
     assert np.all(np.abs(trimmed - np.array([64, 192])) <= 1)
+
+
+def test_noise_of_zero_changes_nothing_and_draws_repeat():
+    p = rm.ideal_params()
+    p.tau_f = 2e-6
+    vin = np.linspace(0.01, 0.99, 200)
+    quiet = rm.convert(p, vin)
+    nz = rm.Noise(sigma_cmp=0.0, sigma_outf=0.0, tau=2e-6, s_i=0.0,
+                  rng=np.random.default_rng(3))
+    assert rm.convert(p, vin, noise=nz)[0].tolist() == quiet[0].tolist()
+    # a noisy run repeats with its seed, and moves some codes by a count
+    runs = []
+    for _ in range(2):
+        nz = rm.Noise(sigma_cmp=0.5e-3, sigma_outf=0.3e-3, tau=2e-6, s_i=40e-15,
+                      rng=np.random.default_rng(3))
+        runs.append(rm.convert(p, vin, noise=nz)[0])
+    assert runs[0].tolist() == runs[1].tolist()
+    moved = np.abs(runs[0] - quiet[0])
+    assert 0 < np.count_nonzero(moved) and moved.max() <= 3
