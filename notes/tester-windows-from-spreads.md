@@ -28,3 +28,13 @@ offset +-10 or +-14 mV in the model, 200 noise draws each: rejected 200 of 200 a
 corner (cal_n0 296.0 to 297.0 at +10 mV, 279.0 to 280.25 at -10 mV, against windows ending at
 291.4 to 291.9 and beginning at 283.7 to 284.6; +10 mV at ss_cold and +14 mV at tt, ss_cold and
 sf_cold time PRE_RD out, so the calibration is abandoned and the part fails).
+
+On transistors, tt only (`python3 tester/run_tester.py --corners tt --jobs 1`, started
+2026-12-25 18:57 UTC, 1819 s, windows of that corner as committed): cal_n0 287 (all 8 counts
+287) in 283.72..291.76, pass; 0.25 V code 65, code_trim 64 in 62..66, pass; 0.75 V code 192,
+code_trim 191 in 190..194, pass. The noiseless model at tt gives the same calibration count
+(287, its fractional trip 286.92), the same 0.25 V conversion (code 65, count 223, code_trim 64)
+and at 0.75 V code 193, count 95, code_trim 192: the 0.75 V knife edge of note "Model: silicon
+accuracy" (the transistors' run-down crosses 0.02 count from a falling edge). A noiseless part
+calibrates on 8 equal counts, so the count's step is not dithered away: N0 = 287 for an analog
+287.08 takes 0.54 count from the 0.75 V result (d = (2296 - 2304)(128 + 96)/3328), hence 191.
