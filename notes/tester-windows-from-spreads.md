@@ -36,5 +36,6 @@ code_trim 191 in 190..194, pass. The noiseless model at tt gives the same calibr
 (287, its fractional trip 286.92), the same 0.25 V conversion (code 65, count 223, code_trim 64)
 and at 0.75 V code 193, count 95, code_trim 192: the 0.75 V knife edge of note "Model: silicon
 accuracy" (the transistors' run-down crosses 0.02 count from a falling edge). A noiseless part
-calibrates on 8 equal counts, so the count's step is not dithered away: N0 = 287 for an analog
-287.08 takes 0.54 count from the 0.75 V result (d = (2296 - 2304)(128 + 96)/3328), hence 191.
+calibrates on 8 equal counts, so the count's step is not dithered away: N0 = 287, one count
+under 288 for an offset of -0.064 mV (vg_vos_mv), takes 0.54 count from the 0.75 V result
+(d = (2296 - 2304)(128 + 96)/3328), hence 191.
