@@ -42,6 +42,38 @@ def test_missing_code_dnl_is_minus_one():
     assert r["dnl_lsb"] == -1.0    # the tie goes to the missing code
 
 
+def test_missing_code_least_dnl_and_count():
+    # one missing code given as transitions: the least DNL is exactly -1, its neighbour's +1
+    # is the greatest, and one code is counted missing, whichever is the larger in magnitude
+    t = T0.copy()
+    t[99] = t[100]                 # T(100) = T(101): code 100 has no width
+    r = inldnl.analyse(t)
+    assert r["dnl_min"] == -1.0
+    assert r["dnl_max"] == pytest.approx(1.0, abs=1e-9)
+    assert r["missing_codes"] == 1
+    # a hair of gain error makes the +1 the larger magnitude: the least is still -1
+    t2 = t * (1 + 1e-7)
+    r2 = inldnl.analyse(t2)
+    assert r2["dnl_min"] == -1.0
+    assert r2["missing_codes"] == 1
+
+
+def test_no_missing_code_when_ideal():
+    r = inldnl.analyse(T0)
+    assert r["missing_codes"] == 0
+    assert r["dnl_min"] == pytest.approx(0, abs=1e-9)
+    assert r["dnl_max"] == pytest.approx(0, abs=1e-9)
+
+
+def test_two_missing_codes_counted():
+    t = T0.copy()
+    t[49] = t[50]                  # code 50 missing
+    t[199] = t[200]                # code 200 missing
+    r = inldnl.analyse(t)
+    assert r["missing_codes"] == 2
+    assert r["dnl_min"] == -1.0
+
+
 def test_missing_code_from_capture():
     r = inldnl.analyse_capture(case("missing_code.csv"))
     # code 100's inputs read 101: T(100) = T(101), code 101 is two steps wide
@@ -119,6 +151,24 @@ def test_worst_dnl_both_orders(wide_first):
     q = (254 - 0.2) / 254
     assert r["dnl_lsb"] == pytest.approx(0.4 / q - 1, abs=1e-9)         # -0.5996
     assert max(r["dnl"]) == pytest.approx(1.4 / q - 1, abs=1e-9)        # +0.4011
+    # both ends are picked right in either order
+    assert r["dnl_min"] == pytest.approx(0.4 / q - 1, abs=1e-9)
+    assert r["dnl_max"] == pytest.approx(1.4 / q - 1, abs=1e-9)
+    assert r["missing_codes"] == 0
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_inl_least_and_greatest_both_orders(high_first):
+    # INL +0.3 LSB at one code and -0.7 LSB at another, in either order along the scale:
+    # both ends are reported, not only the larger magnitude
+    t = T0.copy()
+    a, b = (60, 180) if high_first else (180, 60)
+    t[a] += 0.3 * LSB
+    t[b] -= 0.7 * LSB
+    r = inldnl.analyse(t)
+    assert r["inl_max"] == pytest.approx(0.3, abs=1e-9)
+    assert r["inl_min"] == pytest.approx(-0.7, abs=1e-9)
+    assert r["inl_lsb"] == pytest.approx(-0.7, abs=1e-9)
 
 
 # ---- captures that can't be read ----
@@ -211,3 +261,90 @@ def test_model_opamp_offset_gain_sign():
     r = inldnl.analyse(rm.transitions(p)[0])
     assert r["gain_err_lsb"] == pytest.approx(254 * 0.004, abs=0.01)
     assert abs(r["inl_lsb"]) < 0.01 and abs(r["dnl_lsb"]) < 0.01
+
+
+# ---- the comparator's filter, the trips as fractional counts, the trim ----
+
+def test_model_trip_fractions_ideal():
+    # ideal integrator: the run-down's crossing lies 96 - (PRE_RD - trip_pre) counts into it
+    # at 0.75 V (the PRE_RD residue carried over), for any comparator trip level
+    for v_cmp in (0.0, 0.3e-3, -0.7e-3):
+        p = rm.ideal_params()
+        p.v_cmp = v_cmp
+        r = rm.convert(p, [0.75], detail=True)
+        pre, tp, td = r["pre_rd"][0], r["trip_pre"][0], r["trip_down"][0]
+        assert pre - 1 < tp <= pre
+        assert r["n2"][0] - 1 < td <= r["n2"][0]
+        assert td == pytest.approx(96 - (pre - tp), abs=1e-6)
+        # out - vg at the end of RUN_UP: vx at the rising edge that ends PRE_RD (the ramp
+        # crossed the trip level at trip_pre - 1/2 clocks into the phase, PRE_RD - trip_pre +
+        # 1/2 counts before that edge) plus 128 counts of (vcm - vin)/RC
+        s = (p.vrefp - p.vcm) / (p.r_int * p.c_int) * rm.T_CLK       # V a count, run-down
+        want = (v_cmp - (pre - tp + 0.5) * s) + 128 * (p.vcm - 0.75) / (p.r_int * p.c_int) * rm.T_CLK
+        assert r["vx_runup"][0] == pytest.approx(want, abs=1e-6 * s)
+
+
+def test_model_filter_lag_cancels():
+    # a 3 us filter delays both trips by 3 clocks of ramp: PRE_RD 3 longer, the codes equal
+    p = rm.ideal_params()
+    base = rm.convert(p, [0.1, 0.25, 0.75, 0.9])
+    p.tau_f = 3e-6
+    lag = rm.convert(p, [0.1, 0.25, 0.75, 0.9])
+    assert lag[0].tolist() == base[0].tolist()
+    assert (lag[2] - base[2]).tolist() == [3, 3, 3, 3]
+
+
+def test_model_test_mode_runs_up_on_ground():
+    # the test mode's run-up on the GND channel: count 288 whatever vin is
+    p = rm.ideal_params()
+    code, n2, pre = rm.convert(p, [0.0, 0.5, 0.9], test_mode=True)
+    assert n2.tolist() == [288, 288, 288]
+
+
+@pytest.mark.parametrize("s_cal", [2304 - 40, 2304 - 7, 2304, 2304 + 1, 2304 + 13, 2304 + 55])
+def test_code_trim_arithmetic(s_cal):
+    # the logic's integer arithmetic equals clamp(288 - round(N2 - d), 0, 255), rounded half
+    # up, with d = (S/8 - 288)(128 + N2)/416
+    n2 = np.arange(1, 322)
+    code = np.clip(288 - n2, 0, 255)
+    got = rm.code_trim(code, n2, s_cal)
+    d = (s_cal / 8 - 288) * (128 + n2) / 416
+    want = np.clip(288 - np.floor(n2 - d + 0.5), 0, 255).astype(int)
+    assert got.tolist() == want.tolist()
+
+
+def test_code_trim_before_calibration_and_count_zero():
+    assert rm.code_trim([64, 192], [224, 96], None).tolist() == [64, 192]
+    assert rm.code_trim([64, 192], [224, 96], -1).tolist() == [64, 192]
+    assert rm.code_trim([0], [0], 2310).tolist() == [0]
+
+
+def test_trim_removes_an_opamp_offset():
+    # 3 mV of op-amp offset on an ideal integrator: 0.25 V reads about 2 counts off
+    # (704 counts/V); the calibration's count sum brings it back within one count
+    p = rm.ideal_params()
+    cal = rm.convert(p, np.zeros(8), test_mode=True, dvos=3e-3)
+    s_cal = int(np.sum(cal[1]))
+    code, n2, _ = rm.convert(p, [0.25, 0.75], dvos=3e-3)
+    assert abs(code[0] - 64) >= 2
+    trimmed = rm.code_trim(code, n2, s_cal)
+    assert np.all(np.abs(trimmed - np.array([64, 192])) <= 1)
+
+
+def test_noise_of_zero_changes_nothing_and_draws_repeat():
+    p = rm.ideal_params()
+    p.tau_f = 2e-6
+    vin = np.linspace(0.01, 0.99, 200)
+    quiet = rm.convert(p, vin)
+    nz = rm.Noise(sigma_cmp=0.0, sigma_outf=0.0, tau=2e-6, s_i=0.0,
+                  rng=np.random.default_rng(3))
+    assert rm.convert(p, vin, noise=nz)[0].tolist() == quiet[0].tolist()
+    # a noisy run repeats with its seed, and moves some codes by a count
+    runs = []
+    for _ in range(2):
+        nz = rm.Noise(sigma_cmp=0.5e-3, sigma_outf=0.3e-3, tau=2e-6, s_i=40e-15,
+                      rng=np.random.default_rng(3))
+        runs.append(rm.convert(p, vin, noise=nz)[0])
+    assert runs[0].tolist() == runs[1].tolist()
+    moved = np.abs(runs[0] - quiet[0])
+    assert 0 < np.count_nonzero(moved) and moved.max() <= 3
