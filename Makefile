@@ -71,8 +71,10 @@ test: build/rapdual_cosim build/core.gds
 	@rc=0; $(PYTHON) -m pytest -q -rxX tests || rc=1; \
 	$(SIGNOFF) run signoff/core.toml || rc=1; $(SIGNOFF) run $(CONFIG) || rc=1; exit $$rc
 
-# The production test on transistors at the five corners (test-mode count, 0.25 V, 0.75 V)
-# against tester/windows.csv; report and run time in build/tester/. Not part of CI.
+# The production test on transistors at the five corners (benches/trim.sp: a calibration's
+# 8 test-mode counts, then 0.25 V and 0.75 V judged on code_trim) against tester/windows.csv,
+# whose windows come from the model's spreads; report and run time in build/tester/. Not part
+# of CI.
 TESTER_JOBS ?= 2
 .PHONY: tester
 tester: build/rapdual_cosim build/core.gds

@@ -125,14 +125,18 @@ def read_values(runs, cfg):
         path = os.path.join(run, "spec", "values.csv")
         if not os.path.exists(path):
             sys.exit(f"datasheet_tables: {path} is missing (a run's folder holds spec/values.csv)")
+        here = set()
         with open(path) as f:
             for r in csv.DictReader(f):
                 s = specs.get(r["row"])
                 key = (r["row"], r["where"])
                 if s is None or key in seen or not at_matches(s, r["where"]):
                     continue
-                seen.add(key)
+                # every value a run gives at a place is kept (a bench may print one figure
+                # twice, e.g. the least and the greatest INL, and the row judges both)
+                here.add(key)
                 vals.setdefault(r["row"], []).append(r)
+        seen |= here
     return vals
 
 
@@ -148,10 +152,15 @@ def cell(entries):
     samp = [e for e in entries if "sample " in e["where"]]
     plain = [e for e in entries if "sample " not in e["where"]]
     parts = []
+    # one place printed twice (least and greatest): both, as "least .. greatest"
+    if len(plain) > 1 and len({e["where"] for e in plain}) == 1:
+        xs = sorted(float(e["value"]) for e in plain if e["value"] != "")
+        plain = plain[:1]
+        plain[0] = dict(plain[0], value=None, pair=f"{fmt(xs[0])} .. {fmt(xs[-1])}")
     for e in plain:
         extra = " ".join(x for x in e["where"].replace(",", " ").split()[1:] if "=" in x)
         stat = re.search(r"(\w+) of (\d+) samples", e["where"])
-        t = fmt(e["value"])
+        t = e["pair"] if e.get("pair") else fmt(e["value"])
         if stat:
             t += f" ({stat.group(1)}, {stat.group(2)} samples)"
         if extra and len(plain) > 1:
