@@ -38,7 +38,7 @@ logic:
 # The zero trim on transistors at tt (benches/trim.sp, extracted core, logic in d_cosim): a
 # calibration, then vin1 = 0.25 V and vin2 = 0.75 V, on three fixed op-amp mismatch samples:
 # seeds 60001..60003 (--seed 6), among them 60002 and 60001, the largest offsets of 99 draws
-# of this deck (+3.355 and -2.594 mV; note "The zero trim on transistors"). About 25 minutes
+# of this deck (+3.355 and -2.594 mV; note "The zero trim on transistors"). About 30 minutes
 # a sample, two at a time.
 # Not part of CI. A sample without cal_n0, code_trim_1 or code_trim_2 (an error flagged, a
 # failed run) fails the target; the codes themselves are recorded, not judged.
