@@ -17,14 +17,17 @@ SystemVerilog (`rtl/`), and the benches are plain ngspice decks (`benches/`).
                                                                │            │
                                           vcm ──(+) opamp (−)──┘            │
                                                     └── out ────────────────┤
+                                                                            │ cmpfilt (0.75 MΩ, 1.82 pF)
+                                                                           outf
                                                                             ▼
-                                       vcm ──(−) comparator (+)──── out     cmp ──► logic
+                                       vcm ──(−) comparator (+)──── outf    cmp ──► logic
                                                    clk
- core = bias (beta multiplier, ib_op / ib_cmp) + opamp (current-buffer Miller) + comparator
-        (preamp, StrongARM, SR latch)
+ core (drawn) = bias (beta multiplier, ib_op / ib_cmp) + opamp (current-buffer Miller)
+                + cmpfilt (the comparator's input filter) + comparator (preamp, StrongARM, SR latch)
+ not drawn yet: inmux, rstsw, rint, cint (schematics)
 
- logic (rtl/rapdual_ctrl.sv): clk rst_n start test_mode cmp ──► sel_in sel_gnd sel_ref rst_int
-                                       code[7:0] count[8:0] done busy overrange error
+ logic (rtl/rapdual_ctrl.sv, rtl/rapdual_trim.sv): clk rst_n start test_mode cal cmp ──►
+        sel_in sel_gnd sel_ref rst_int code[7:0] code_trim[7:0] count[8:0] done busy overrange error
 ```
 
 Sequence, one clock each count: IDLE (reset held) → START 1 → RESET 2 → GND_INT 24 →
@@ -32,6 +35,14 @@ PRE_RD to the comparator trip (24 to 72, else error) → RUN_UP 128 on vin → R
 vrefp (cut at 321) → DONE, code = clamp(288 − N2, 0, 255), count = N2, overrange = (N2 > 320).
 In test mode (test_mode sampled with start) the run-up integrates vss instead of vin, and
 count is the converter's zero-input count, ideally 288.
+
+Zero trim: `cal`, sampled in IDLE as start is (start wins when both are high), runs a
+calibration of 8 test-mode conversions under one busy (done pulses and count updates at each);
+the sum S of their counts goes into a clock-gated trim register, and
+`code_trim = clamp(288 − round(N2 − (S/8 − 288)(128 + N2)/416), 0, 255)` (round half up).
+Before any calibration, and after rst_n, code_trim = code; with no result (count 0) it is 0. A
+calibration conversion that errs or overranges abandons the calibration, flags error and keeps
+the register as it was. `code` stays the untrimmed code that the specification's rows judge.
 
 ## Results
 
@@ -139,10 +150,13 @@ extraction, its supply row, the planted layout fault) and the converter with tha
 extracted (`signoff/rapdual.toml`: every bench at the five corners, the model at each corner,
 the logic's bench and its OpenROAD flow, the planted faults).
 
-Other targets: `make tester` replays the production sequence (test mode's zero count, 0.25 V,
-0.75 V) on transistors at the five corners against `tester/windows.csv`, and writes its
-result, failures and run time to `build/tester/` (not part of CI; about 25 minutes with two
-conversions at a time); `make logic` runs the logic's bench alone; `make flow` the logic's
+Other targets (not part of CI): `make tester` replays the production sequence on transistors
+at the five corners (a calibration's 8 test-mode counts, then 0.25 V and 0.75 V judged on
+code_trim, one run of `benches/trim.sp` a corner) against `tester/windows.csv`, whose windows
+come from the model's spreads, and writes its result, the share of good parts its windows
+reject over the model's draws, and its run time to `build/tester/`; `make trim` runs the zero
+trim on transistors at tt on three mismatch samples (note "Zero trim on transistors");
+`make logic` runs the logic's bench alone; `make flow` the logic's
 OpenROAD flow alone; `make doc/core-layout.png` redraws the layout picture (KLayout's Python
 module, `$PYTHON_EXE`). The datasheet is `doc/datasheet.md`; its tables come from a sign-off
 run through `tools/datasheet_tables.py`, its plots through `doc/plots.py`.
@@ -164,17 +178,17 @@ hand, outside CI: `signoff sim signoff/crossings.toml BENCH --corner NAME` (note
 
 | path | what |
 |---|---|
-| `netlist/` | one subcircuit a file: `bias`, `opamp`, `comparator`, `inmux`, `rstsw`, `rint`, `cint`; parents `core`, `rapdual` |
+| `netlist/` | one subcircuit a file: `bias`, `opamp`, `cmpfilt` (the comparator's input filter), `comparator`, `inmux`, `rstsw`, `rint`, `cint`; parents `core`, `rapdual` |
 | `layout/` | `core.tcl`, the Magic script that draws `core` from the kit's device generators; `core_png.py`, which makes `doc/core-layout.png` |
-| `rtl/` | `rapdual_ctrl.sv` (the conversion control), `rapdual_cosim.sv` (its one-vector wrapper for d_cosim) |
+| `rtl/` | `rapdual_ctrl.sv` (the conversion control, calibration included), `rapdual_trim.sv` (the trim's arithmetic), `rapdual_cosim.sv` (its wrapper for d_cosim: one input vector, outputs in two ports of at most 32 bits) |
 | `tb/` | the logic's self-checking bench (behavioural integrator and comparator, reset test), and the routed netlist's gate-level bench for the flow's power |
 | `flow/` | the logic through the kit's stock OpenROAD flow for sky130hd (`run.sh`, `config.mk`, constraints, timing and power report) |
 | `benches/` | ngspice decks, one per bench of `signoff/rapdual.toml` and `signoff/core.toml` |
 | `signoff/` | the sign-off configurations (`rapdual.toml`, `core.toml`; `crossings.toml`, run by hand), the locked limits, the pending list |
-| `model/` | the converter's model (`rapdual_model.py`, clock by clock, with gain, offset, leakage, comparator, injection and a noise estimate), its INL/DNL code (`inldnl.py`) and its sign-off bench (`bench.py`, bench `model`: each corner's parameters from that corner's transistors, core extracted) |
-| `tests/` | the INL/DNL code's short tests (pytest, `test_inldnl.py`), their capture files (`cases/`, written by `cases/make_cases.py`) |
+| `model/` | the converter's model (`rapdual_model.py`, clock by clock, with gain, offset, leakage, comparator and its input filter, injection, decision noise and the trim's arithmetic), its INL/DNL code (`inldnl.py`) and its sign-off bench (`bench.py`, bench `model`: each corner's parameters from that corner's transistors, core extracted; offsets' spreads, decision noise, PRE_RD at 3 sigma and the trimmed accuracy over the model's draws) |
+| `tests/` | the model's and the INL/DNL code's short tests (pytest), their capture files (`cases/`, written by `cases/make_cases.py`) |
 | `tests/faults/` | planted faults, patches that the sign-off applies to a copy |
 | `notes/` | design notes per block, design failures (cause and fix), the review table |
-| `tester/` | `make tester`: the production sequence on transistors (`run_tester.py`) and its windows (`windows.csv`, generated by `make_windows.py` from corner results) |
-| `doc/` | the datasheet (`datasheet.md`), its plots and their script (`plots.py`), design review cases, the core's layout picture |
-| `tools/` | `readme_table.py` (the table above, from a sign-off run), `datasheet_tables.py` (the datasheet's tables, from a sign-off run) |
+| `tester/` | `make tester`: the production sequence on transistors (`run_tester.py`), its windows (`windows.csv`) and the model's draws through them (`model_yield.csv`), both generated by `make_windows.py` from the model bench's runs |
+| `doc/` | the datasheet (`datasheet.md`), its plots and their script (`plots.py`), the design review table (`design_review.rst`), the core's layout picture |
+| `tools/` | `readme_table.py` (the table above, from a sign-off run), `datasheet_tables.py` (the datasheet's tables, from a sign-off run), `production_trim.py` (the production trim's figure: N0 at tt used at ss_cold and ff_hot, from a sign-off run) |
