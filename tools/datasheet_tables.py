@@ -16,6 +16,12 @@ Tables filled (doc/datasheet.md keeps the text around them):
   DATASHEET-CORNERS  the corners of the locked limits, with RC from the row rc_time_constant
   DATASHEET-RESULTS  every row of the configuration, per corner, with the netlist it judged
   DATASHEET-POWER    power per block at tt
+  DATASHEET-SILICON  per corner, the model bench's figures that no noiseless transient shows
+                     (its model_params.txt in spec/model/CORNER: decision noise and its parts,
+                     the offsets' spreads, PRE_RD at 3 sigma, trimmed and untrimmed shares),
+                     the tester's windows over the model's draws (tester/model_yield.csv) and,
+                     with --production-trim FILE (the output of tools/production_trim.py on the
+                     same run), the production trim's shares
 A cell of a row that should have run at a corner but has no value in the runs read says
 "not run"; a corner that the row leaves out reads "-". The tables are generated: edit this
 script, not them.
@@ -265,6 +271,83 @@ def power_table(cfg, vals, runs):
     return "\n".join(lines)
 
 
+def model_figures(runs, corner):
+    """name -> value from the model bench's model_params.txt at a corner (first run that has it)."""
+    for run in runs:
+        path = os.path.join(run, "spec", "model", corner, "model_params.txt")
+        if os.path.exists(path):
+            out = {}
+            for ln in open(path):
+                m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", ln)
+                if m:
+                    out[m.group(1)] = float(m.group(2))
+            return out, path
+    return None, None
+
+
+def silicon_table(runs, yield_csv, ptrim):
+    """The model's silicon-accuracy figures per corner, the tester's rejection, the production trim."""
+    figs = {c: model_figures(runs, c)[0] for c in CORNERS}
+    rows = [
+        ("decision noise, LSB rms (estimate, row decision_noise <= 0.4)", "decision_noise_lsb", "{:.3f}"),
+        ("- noise on outf at a decision, uV (estimate)", "decision_outf_uv", "{:.1f}"),
+        ("- comparator's own, uV (estimate, cmp_noise)", "decision_cmp_uv", "{:.1f}"),
+        ("- one count of ramp, mV", "count_mv", "{:.3f}"),
+        ("filter tau, us (core extracted)", "flt_tau_us", "{:.2f}"),
+        ("op-amp offset mean / sigma, mV (100 seeds, schematic)", ("opamp_vos_mean_mv", "opamp_vos_sigma_mv"), "{:.3f} / {:.3f}"),
+        ("comparator offset mean / sigma, mV (30 seeds, schematic)", ("cmp_vos_mean_mv", "cmp_vos_sigma_mv"), "{:.3f} / {:.3f}"),
+        ("PRE_RD at 3 sigma of Vos - Vcmp, clocks (row pre_rd_3sigma <= 71)", "pre_rd_3sigma", "{:.0f}"),
+        ("PRE_RD, both offsets at 3 sigma opposite (no row), clocks", "pre_rd_linear_wc", "{:.0f}"),
+        ("op-amp \\|mean\\| + 3 sigma that PRE_RD allows at 71 clocks, mV", "pre_rd_budget_opamp_mv", "{:.2f}"),
+        ("within +-1 LSB after a same-corner trim, 0 / 0.25 / 0.75 V, % (rows trim_*, >= 99)", ("trim_000", "trim_025", "trim_075"), "{:.2f} / {:.2f} / {:.2f}"),
+        ("within +-1 LSB untrimmed (code), 0 / 0.25 / 0.75 V, % (no row)", ("untrim_000", "untrim_025", "untrim_075"), "{:.1f} / {:.1f} / {:.1f}"),
+    ]
+    lines = ["| Figure (model bench; draws are the model's) | " + " | ".join(CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    for label, key, f in rows:
+        cells = []
+        for c in CORNERS:
+            d = figs[c]
+            keys = key if isinstance(key, tuple) else (key,)
+            if d is None or any(k not in d for k in keys):
+                cells.append("not run")
+            else:
+                cells.append(f.format(*[d[k] for k in keys]))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    # the tester's windows over the model's draws
+    ycells, bcells = [], []
+    rows_y = []
+    if yield_csv and os.path.exists(yield_csv):
+        with open(yield_csv) as fh:
+            rows_y = list(csv.DictReader(l for l in fh if l.strip() and not l.startswith("#")))
+    for c in CORNERS:
+        pop = [r for r in rows_y if r["corner"] == c and r["what"] == "population"]
+        bad = [r for r in rows_y if r["corner"] == c and r["what"].startswith("bad_")]
+        ycells.append(f"{pop[0]['good_rejected']} of {pop[0]['good']} ({float(pop[0]['good_rejected_pct']):.3f} %)"
+                      if pop else "not run")
+        bcells.append(f"{sum(int(r['bad']) - int(r['bad_passed']) for r in bad)} of "
+                      f"{sum(int(r['bad']) for r in bad)}" if bad else "not run")
+    lines.append("| tester: good parts its windows reject (model's draws, tester/model_yield.csv) | " + " | ".join(ycells) + " |")
+    lines.append("| tester: bad parts rejected, op-amp offset +-10 and +-14 mV (model) | " + " | ".join(bcells) + " |")
+    if ptrim:
+        vals = {}
+        for ln in open(ptrim):
+            m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", ln)
+            if m:
+                vals[m.group(1)] = float(m.group(2))
+        cells = []
+        for c in CORNERS:
+            if c == "tt":
+                cells.append("(trim taken here)")
+            elif f"production_trim_025_{c}" in vals:
+                cells.append(f"{vals[f'production_trim_025_{c}']:.2f} / {vals[f'production_trim_075_{c}']:.2f}")
+            else:
+                cells.append("-")
+        lines.append("| production trim (N0 at tt) within +-1 LSB at 0.25 / 0.75 V, % (no row; "
+                     "tools/production_trim.py) | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def fill(doc, tag, body, note):
     begin, end = f"<!-- {tag} begin -->", f"<!-- {tag} end -->"
     if begin not in doc or end not in doc:
@@ -281,6 +364,10 @@ def main():
     ap.add_argument("--limits", default="signoff/rapdual.limits.toml",
                     help="the locked rows, tabled first")
     ap.add_argument("--doc", default="doc/datasheet.md")
+    ap.add_argument("--yield-csv", default="tester/model_yield.csv",
+                    help="the tester's windows over the model's draws")
+    ap.add_argument("--production-trim", default=None,
+                    help="the output of tools/production_trim.py on the same run")
     a = ap.parse_args()
     cfg = load_config(a.config)
     vals = read_values(a.runs, cfg)
@@ -298,6 +385,10 @@ def main():
     doc = fill(doc, "DATASHEET-RESULTS", body, note)
     doc = fill(doc, "DATASHEET-POWER", power_table(cfg, vals, a.runs),
                note + f" At tt ({fmt(vtt)} V, 27 C); block currents times {fmt(vtt)} V.")
+    if "<!-- DATASHEET-SILICON begin -->" in doc:
+        doc = fill(doc, "DATASHEET-SILICON", silicon_table(a.runs, a.yield_csv, a.production_trim),
+                   note + f" The tester's row: `{a.yield_csv}`" + (
+                       f"; the production trim: `{a.production_trim}`." if a.production_trim else "."))
     open(a.doc, "w").write(doc)
     print(f"datasheet_tables: filled {a.doc} from {', '.join(a.runs)}")
 

@@ -47,33 +47,51 @@ the register as it was. `code` stays the untrimmed code that the specification's
 ## Results
 
 Verdicts of the CI run below: the drawn core, **SIGNOFF PASS** (`signoff/core.toml`: DRC clean
-in the kit's KLayout deck and Magic's full rules, LVS match of 118 devices and 7 ports, the
-core's supply 2.69 to 5.00 uA over the five corners against 8 uA, the planted layout fault
-caught); the converter, **SIGNOFF OPEN** (not signed off): every locked row is met at the five
-locked corners (40 of 41 rows), the four planted faults are caught (one in the core's own
-sign-off, three in the converter's), and what failed is the one row on `signoff/pending`, the
-project's own RC-range row (missed, with its analysis). The INL/DNL tests: 28 passed.
+in the kit's KLayout deck and Magic's full rules, LVS match of 147 devices and 7 ports with the
+comparator's input filter drawn, the core's supply 2.69 to 5.01 uA over the five corners
+against 8 uA, the planted layout fault caught); the converter, **SIGNOFF OPEN** (not signed
+off): every locked row is met at the five locked corners, every own row but one is met, the
+four planted faults of the converter's configuration are caught (with the core's, five), and
+what failed is the one row on `signoff/pending`, the project's own RC-range row (missed, with
+its analysis). The model's and the INL/DNL code's tests: 45 passed.
 
-How to read the table. Rows marked "core extracted" (opamp_ac, bias_startup, convert) and the
-model's rows simulate Magic's extraction of the drawn core (capacitance only); their status
-reads "met on the schematic" because the same decks also hold cells that are not drawn (cint,
-rint, the multiplexer and the reset switch). The block rows (bias_op, opamp_ol, opamp_offset,
-cmp_tran, cmp_offset) simulate each block's schematic alone. The model's rows take every
-parameter from that corner's transistors (bench `model`): INL within 0.019 LSB and DNL within
-0.0003 LSB at every corner, and its code at 0.75 V equals the transistor conversion's (192) at
-all five; its noise estimate, beside the rows, is 0.38 to 0.65 LSB rms (the op-amp's output
-noise seen by the comparator). The logic (34 flip-flops, 171 cells) routes with 0 violations,
-97.9 ns of setup and 0.149 ns of hold slack at the kit's slow and fast corners with a 5 %
-derate, and draws 2.54 uW at tt: with the analog part's 6.59 uW, 9.13 uW for the whole
-converter against 25 uW. Thinnest margins: the peak integrator output, 1.5157 V at ff_hot_low
-against 1.52 V (4.3 mV); the phase margin, 66.3 deg extracted at sf_cold (row 60, aim 65); the
-logic's hold slack, 0.149 ns. RC spans 374.9 us (ff_hot) to 915.0 us (ss_cold) with rint's
-temperature coefficient restored, outside the own row's 454..769 us: that row is pending with
-its analysis, and the sequence is held at both ends by the rows out_peak and pre_rd_mismatch
-(PRE_RD 50..62 clocks over 8 mismatch samples at ss_cold, timeout 73). Findings of both
-reviews and the runs that answer them: `notes/design-review.md`; corners the lock leaves out:
-`notes/crossings.md`. The datasheet (`doc/datasheet.md`) has these results per corner, the
-power per block and the plots.
+How to read the table. Rows marked "core extracted" (opamp_ac, bias_startup, convert,
+cmp_noise) and the model's rows simulate Magic's extraction of the drawn core (capacitance
+only); their status reads "met on the schematic" where the same decks also hold cells that are
+not drawn (cint, rint, the multiplexer and the reset switch). The block rows (bias_op,
+opamp_ol, opamp_offset, cmp_tran, cmp_offset) simulate each block's schematic alone. The
+model's rows take every parameter from that corner's transistors (bench `model`).
+
+Silicon accuracy (the model bench at each corner; the figures that a noiseless, mismatch-free
+transient cannot show come from the model's draws with that corner's parameters, and say so).
+The comparator now decides on `outf`, behind a first-order filter (0.75 MOhm res_high_po,
+1.82 pF MIM, tau 1.24 to 1.95 us): decision noise 0.19 to 0.33 LSB rms (an estimate from
+.noise, row 0.4; 0.42 to 0.72 before the filter), the comparator's own 111 uV at ss_cold (row
+130 uV). PRE_RD at 3 sigma of the op-amp's and the comparator's offsets, with the filter's
+lag: 61 to 68 clocks (row 71, timeout 73), which tightens the op-amp's own offset budget to
+5.2 mV (3.60 mV measured, ff_hot). With the digital zero trim (same-corner calibration),
+99.25 to 99.98 % of the model's parts read within ±1 LSB at 0, 0.25 and 0.75 V (row 99 %;
+untrimmed 88.5 to 98.4 %); a trim taken at tt holds 99.58 to 100 % at ss_cold and ff_hot (a
+figure with no row). The tester's windows, drawn from the spreads, reject at most 2 of 4000
+good parts a corner in the model's draws and every part with an op-amp offset of ±10 or ±14 mV.
+The model agrees with the transistors finer than the code: both trips within 0.015 count,
+out − vg at the end of RUN_UP within 0.052 count; no missing code, INL −0.003 to 0.019 LSB.
+
+The logic (63 flip-flops, the trim's 29 behind the kit's clock gate) routes with 0 violations,
+97.9 ns of setup and 0.105 ns of hold slack at the kit's slow and fast corners with a 5 %
+derate, and draws 2.74 uW at tt: with the analog part's 6.59 uW, 9.32 uW for the whole
+converter against 25 uW. Thinnest margins: the model's code at 0.75 V and tt is one above the
+transistors' (193 against 192, row ±1), since both run-downs cross within 0.03 count of a
+clock edge (the finer rows agree to 0.014 count); the trimmed share at ss_cold, 99.25 %
+against 99 %; the peak integrator output, 1.5076 V at ff_hot_low against 1.52 V; the logic's
+hold slack, 0.105 ns. At 0.25 V and tt the code is 65 (+1 LSB, row ±2): the filter's lag moved
+the PRE_RD residue. RC spans 374.9 us (ff_hot) to 915.0 us (ss_cold) with rint's temperature
+coefficient restored, outside the own row's 454..769 us: that row is pending with its analysis,
+and the sequence is held at both ends by the rows out_peak, pre_rd_mismatch (PRE_RD 56..63
+clocks over 8 mismatch samples at ss_cold) and pre_rd_3sigma. The design review's findings,
+R1 to R29 and the idle case, with severity, fix and the run that answers each:
+`doc/design_review.rst`; corners the lock leaves out: `notes/crossings.md`. The datasheet
+(`doc/datasheet.md`) has these results per corner, the power per block and the plots.
 
 Times (benchmarks, not timed tests):
 - one `convert` run at tt with the extracted core, one ngspice thread: 2 min 14 s (`make

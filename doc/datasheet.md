@@ -20,20 +20,23 @@ latency. One conversion takes at most 550 clocks of a 1 MHz clock (0.55 ms).
 
 Blocks: a self-biased beta-multiplier bias on res_high_po with its start-up; a two-stage
 op-amp (NMOS input pair, Miller compensation through a common-gate current buffer); a
-preamplified StrongARM comparator with an SR latch; an input multiplexer of three
-transmission gates; a reset T-switch across the capacitor; the conversion control in
-synthesisable SystemVerilog. Bias, op-amp and comparator form the drawn `core`
-(doc/core-layout.png); its extraction is what the converter's benches simulate.
+preamplified StrongARM comparator with an SR latch, behind a first-order input filter
+(cmpfilt: 0.75 MΩ res_high_po, 1.82 pF MIM, τ 1.24 to 1.95 µs) that quiets the integrator's
+wideband noise at its two decisions; an input multiplexer of three transmission gates; a reset
+T-switch across the capacitor; the conversion control in synthesisable SystemVerilog, with a
+digital zero trim (`cal`, `code_trim`). Bias, op-amp, filter and comparator form the drawn
+`core` (doc/core-layout.png); its extraction is what the converter's benches simulate. The
+multiplexer, reset switch, rint and cint are not drawn yet (schematics).
 
 ```
  vin ──┐      inmux (3 TGs)        rint 20 MΩ          cint 30 pF
- vss ──┼──[sel_in|sel_gnd|sel_ref]──rfar──/\/\/──vg──┬──||───┬── out ──┬─> comparator inp
- vrefp ┘                                            │  top  bot        │       inn <── vcm
-                                                    ├──[rstsw]─────────┤   clk ─┘   │
-                                    vcm ── opamp inp│  opamp inn = vg   │            cmp
-                                                    └── opamp ──────────┘            │
- bias ── ib_op ─> opamp, ib_cmp ─> comparator                                        v
- logic (SystemVerilog): clk rst_n start test_mode cmp ──> sel_* rst_int code count done ...
+ vss ──┼──[sel_in|sel_gnd|sel_ref]──rfar──/\/\/──vg──┬──||───┬── out ─[cmpfilt]─ outf ─> comparator inp
+ vrefp ┘                                            │  top  bot        │                   inn <── vcm
+                                                    ├──[rstsw]─────────┤               clk ─┘   │
+                                    vcm ── opamp inp│  opamp inn = vg   │                        cmp
+                                                    └── opamp ──────────┘                        │
+ bias ── ib_op ─> opamp, ib_cmp ─> comparator                                                    v
+ logic (SystemVerilog): clk rst_n start test_mode cal cmp ──> sel_* rst_int code code_trim count done ...
 ```
 
 ## Pins
@@ -49,12 +52,14 @@ synthesisable SystemVerilog. Bias, op-amp and comparator form the drawn `core`
 | rst_n | digital in | logic | asynchronous reset, active low; the integrator is held in reset (IDLE) |
 | start | digital in | logic | sampled on a rising edge in IDLE; starts a conversion |
 | test_mode | digital in | logic | sampled with start: the run-up integrates vss whatever vin is; `count` then reads the zero-input count, ideally 288 |
-| code[7:0] | digital out | logic | clamp(288 − N2, 0, 255), valid from `done` until the next conversion's result |
+| cal | digital in | logic | sampled in IDLE as start is (start wins when both are high): a calibration, 8 test-mode conversions under one busy, whose summed counts go into the trim register |
+| code[7:0] | digital out | logic | clamp(288 − N2, 0, 255), valid from `done` until the next conversion's result; untrimmed (the specification's rows judge it) |
+| code_trim[7:0] | digital out | logic | the code with the zero trim: clamp(288 − round(N2 − (S/8 − 288)(128 + N2)/416), 0, 255), S the calibration's summed counts, round half up; equal to code before any calibration (and after rst_n), 0 with no result |
 | count[8:0] | digital out | logic | the raw run-down count N2, 1 to 321 (321: cut) |
 | done | digital out | logic | high for the DONE clock of a valid conversion |
-| busy | digital out | logic | high from START to DONE |
+| busy | digital out | logic | high from START to DONE; through a calibration, from its first START to its last DONE |
 | overrange | digital out | logic | N2 passed 320 counts (input below zero): the run-down was cut |
-| error | digital out | logic | PRE_RD tripped before 24 clocks or timed out at 73 (comparator stuck); no code; held until the next start |
+| error | digital out | logic | PRE_RD tripped before 24 clocks or timed out at 73 (comparator stuck); no code; held until the next start. In a calibration, an error or an overranging conversion abandons it and keeps the trim register as it was |
 
 Inside the converter, between the analog part (`netlist/rapdual.spice`) and the logic
 (`rtl/rapdual_ctrl.sv`): sel_in, sel_gnd, sel_ref (the multiplexer's selects), rst_int (the
@@ -80,7 +85,7 @@ both ends of the RC range by the rows out_peak and pre_rd_mismatch.
 
 <!-- DATASHEET-CORNERS begin -->
 <!-- generated by tools/datasheet_tables.py; do not edit -->
-From the CI run of 2026-12-25 14:16 UTC (.ci/run on a clean clone of 088194c: signoff run signoff/rapdual.toml) (`build/signoff/rapdual/spec/values.csv`).
+From test (`/work/ci1/build/signoff/rapdual/spec/values.csv`).
 
 | Corner | Process | vdd (V) | Temperature (C) | res, cap | vcm, vrefp (V) | RC (us), rc_value, schematic | Stresses |
 |---|---|---|---|---|---|---|---|
@@ -111,7 +116,17 @@ Both run-downs end on the same sampled trip with the same slope, so the comparat
 and delay and the one-clock sampling latency cancel. The residue of PRE_RD (0 to 1 count)
 carries into RUN_DOWN: code = 256·vin − ceil(δ − ε) for an analog error of δ counts. Errors
 that do not cancel, in counts per volt at the virtual ground: 448 at 0.75 V, 704 at 0.25 V,
-832 at zero input. The largest is the reset switch's leakage into the virtual ground when hot.
+832 at zero input. The largest is the reset switch's leakage into the virtual ground when hot
+on the noiseless part, and the op-amp's random offset on silicon (see "Silicon accuracy").
+
+Calibration (on request, `cal`): 8 test-mode conversions back to back (about 4 ms), busy
+throughout, done pulsing and count updating at each so that a tester can read the 8 counts; at
+the eighth DONE their sum S enters the trim register, whose flip-flops are clock-gated (the
+kit's sky130_fd_sc_hd__dlclkp) and hold still between calibrations. A calibration conversion
+that errs or overranges (N2 > 320, a part far outside the offset the trim is for) abandons the
+calibration with error set; rst_n clears the register. The trim removes the op-amp's offset to
+first order: with N0 = S/8, d(N2) = (N0 − 288)(128 + N2)/416 (the second-order residue is under
+0.02 count at 3.4 mV of offset).
 
 ![Integrator over one conversion](integrator-tt.png)
 
@@ -130,28 +145,28 @@ the table; "-": the row does not run at that corner.
 
 <!-- DATASHEET-RESULTS begin -->
 <!-- generated by tools/datasheet_tables.py; do not edit -->
-From the CI run of 2026-12-25 14:16 UTC (.ci/run on a clean clone of 088194c: signoff run signoff/rapdual.toml) (`build/signoff/rapdual/spec/values.csv`).
+From test (`/work/ci1/build/signoff/rapdual/spec/values.csv`).
 
 The specification's rows (locked):
 
 | Row | Figure | Limit | Netlist | tt | ss_cold | ff_hot | sf_cold | ff_hot_low |
 |---|---|---|---|---|---|---|---|---|
 | open_loop_gain | opamp_ac.gain_db: op-amp open-loop DC gain, core extracted | >= 66 dB | core extracted | 98.52 | 96.47 | 99.41 | 92.88 | 97.75 |
-| phase_margin | opamp_ac.pm_deg: follower loop, loaded by the comparator and the integrating capacitor's bottom plate, core extracted | >= 60 deg | core extracted | 76.45 | 79.75 | 73.97 | 66.29 | 73.72 |
-| follower_peaking (stretch) | opamp_ac.peaking_db: closed-loop follower peaking, core extracted | <= 0.5 dB | core extracted | 0 | 0 | 0 | 0 | 0 |
+| phase_margin | opamp_ac.pm_deg: follower loop, loaded by the comparator and the integrating capacitor's bottom plate, core extracted | >= 60 deg | core extracted | 81.58 | 83.63 | 80.19 | 73.63 | 80.05 |
+| follower_peaking (stretch) | opamp_ac.peaking_db: closed-loop follower peaking, core extracted | <= 0.5 dB | core extracted | 8.129e-05 | 0 | 0.0003735 | 0.01025 | 0.0004127 |
 | bias_startup | bias_startup.iref_ratio: bias current after a supply ramp from 0 V over its current when forced into its operating state | 0.99 .. 1.01 | core extracted | 1 (tramp=1u) / 1 (tramp=1m) | 1 (tramp=1u) / 1 (tramp=1m) | 1 (tramp=1u) / 1 (tramp=1m) | 1 (tramp=1u) / 1 (tramp=1m) | 1 (tramp=1u) / 1 (tramp=1m) |
 | convert_075 | convert.code_err_lsb: code minus 256*vin at 0.75 V, logic in d_cosim, core extracted, before trim | +-2 LSB | core extracted | 0 | 0 | 0 | 0 | 0 |
-| convert_025 | convert.code_err_lsb: code minus 256*vin at 0.25 V, logic in d_cosim, core extracted, before trim | +-2 LSB | core extracted | 0 | - | - | - | - |
-| conversion_time | convert.conv_us: start to result at zero input, the longest in-range conversion, 1 MHz clock | <= 550 us | core extracted | 502 | 502 | 501 | 502 | 501 |
+| convert_025 | convert.code_err_lsb: code minus 256*vin at 0.25 V, logic in d_cosim, core extracted, before trim | +-2 LSB | core extracted | 1 | - | - | - | - |
+| conversion_time | convert.conv_us: start to result at zero input, the longest in-range conversion, 1 MHz clock | <= 550 us | core extracted | 502 | 504 | 501 | 502 | 502 |
 | power | convert.power_uw: average supply power over one conversion, transistors | <= 25 uW | core extracted | 6.585 | - | - | - | - |
-| opamp_offset | opamp_offset.vos_mv: op-amp input offset, \|mean\| + 3 sigma over fixed-seed mismatch, schematic, before trim | +-7 mV (3sigma, 100 samples) | schematic | -3.393 (3sigma, 100 samples) | - | - | - | - |
-| model_inl | model.inl_lsb: model INL over every code, worst code, parameters from this corner's transistors | +-1 LSB | model | 0.01395 | 0.01802 | 0.01117 | 0.01854 | -0.003009 |
-| model_dnl | model.dnl_lsb: model DNL over every code, worst code | +-0.5 LSB | model | 0.0002353 | 0.0002931 | 0.0001906 | 0.0002965 | 7.001e-05 |
-| model_agreement | model.vs_transistors_lsb: model code minus transistor code at 0.75 V | +-1 LSB | model | 0 | 0 | 0 | 0 | 0 |
-| model_inl_tight (stretch) | model.inl_lsb: model INL over every code, stretch bound | +-0.5 LSB | model | 0.01395 | 0.01802 | 0.01117 | 0.01854 | -0.003009 |
+| opamp_offset | opamp_offset.vos_mv: op-amp input offset, \|mean\| + 3 sigma over fixed-seed mismatch, schematic, before trim | +-7 mV (3sigma, 100 samples) | schematic | -3.393 .. 3.14 (3sigma, 100 samples) | - | - | - | - |
+| model_inl | model.inl_lsb: model INL over every code, worst code, parameters from this corner's transistors | +-1 LSB | model | -5.679e-14 .. 0.01397 | 0 .. 0.01808 | 0 .. 0.01117 | 0 .. 0.01853 | -0.002998 .. 0 |
+| model_dnl | model.dnl_lsb: model DNL over every code, worst code | +-0.5 LSB | model | -0.000197 .. 0.0002348 | -0.0002253 .. 0.0002934 | -0.0001736 .. 0.0001904 | -0.0002207 .. 0.0002967 | -3.414e-05 .. 6.947e-05 |
+| model_agreement | model.vs_transistors_lsb: model code minus transistor code at 0.75 V | +-1 LSB | model | 1 | 0 | 0 | 0 | 0 |
+| model_inl_tight (stretch) | model.inl_lsb: model INL over every code, stretch bound | +-0.5 LSB | model | -5.679e-14 .. 0.01397 | 0 .. 0.01808 | 0 .. 0.01117 | 0 .. 0.01853 | -0.002998 .. 0 |
 | logic_bench | logic.failures: failed checks of the conversion control's self-checking bench, reset test with no unknown output included | <= 0 | logic (RTL bench) | 0 | - | - | - | - |
-| logic_setup_slack | flow.setup_slack_ns: worst setup slack of the routed conversion control, slow and fast corners, 5% derate | >= 0 ns | logic (routed) | 97.9 | - | - | - | - |
-| logic_hold_slack | flow.hold_slack_ns: worst hold slack of the routed conversion control, slow and fast corners, 5% derate | >= 0 ns | logic (routed) | 0.1485 | - | - | - | - |
+| logic_setup_slack | flow.setup_slack_ns: worst setup slack of the routed conversion control, slow and fast corners, 5% derate | >= 0 ns | logic (routed) | 97.87 | - | - | - | - |
+| logic_hold_slack | flow.hold_slack_ns: worst hold slack of the routed conversion control, slow and fast corners, 5% derate | >= 0 ns | logic (routed) | 0.1047 | - | - | - | - |
 | logic_route_violations | flow.violations: violations left after detailed routing of the conversion control | <= 0 | logic (routed) | 0 | - | - | - | - |
 
 The project's own rows (block budgets and design margins):
@@ -165,12 +180,12 @@ The project's own rows (block budgets and design margins):
 | opamp_swing_low | opamp_ol.swing_lo_v: lowest out with the op-amp's DC gain at or above 66 dB | <= 1.05 V | schematic | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
 | opamp_gain_over_swing | opamp_ol.gain_min_db: smallest op-amp DC gain with out anywhere in 1.05..1.52 V | >= 66 dB | schematic | 91.11 | 86.07 | 93.14 | 82.39 | 84.02 |
 | opamp_pair_vds | opamp_ol.pair_vds_v: op-amp input pair's drain-source voltage (o1 - tail), out at vcm: its headroom out of triode | >= 0.1 V | schematic | 0.4232 | 0.229 | 0.6308 | 0.1608 | 0.4315 |
-| opamp_offset_budget | opamp_offset.vos_mv: op-amp offset, \|mean\| + 3 sigma, within the 5.5 mV that keeps PRE_RD under its timeout at RC 915 us | +-5.5 mV (3sigma, 100 samples) | schematic | -3.393 (3sigma, 100 samples) | - | - | - | - |
-| phase_margin_aim (stretch) | opamp_ac.pm_deg: follower loop phase margin, the design's aim above the 60 deg row | >= 65 deg | core extracted | 76.45 | 79.75 | 73.97 | 66.29 | 73.72 |
+| opamp_offset_budget | opamp_offset.vos_mv: op-amp offset, \|mean\| + 3 sigma, within the 5.2 mV that keeps the model's PRE_RD at 3 sigma (with the comparator's spread and the filter's lag) at 71 clocks at ss_cold | +-5.2 mV (3sigma, 100 samples) | schematic | -3.393 .. 3.14 (3sigma, 100 samples) | -3.405 .. 3.15 (3sigma, 100 samples) | -3.598 .. 3.335 (3sigma, 100 samples) | - | - |
+| phase_margin_aim (stretch) | opamp_ac.pm_deg: follower loop phase margin, the design's aim above the 60 deg row | >= 65 deg | core extracted | 81.58 | 83.63 | 80.19 | 73.63 | 80.05 |
 | cmp_decisions | cmp_tran.cmp_errors: wrong decisions, from +-1 mV to the ends of the integrator's swing (1.05 V, 1.52 V) | <= 0 | schematic | 0 | 0 | 0 | 0 | 0 |
 | cmp_delay | cmp_tran.cmp_delay_ns: falling clock edge to out, of the half clock (500 ns) the logic leaves it | <= 100 ns | schematic | 2.121 | 3.19 | 1.608 | 3.087 | 1.968 |
 | cmp_supply | cmp_tran.cmp_supply_ua: comparator average supply current, clocked at 1 MHz | <= 1.5 uA | schematic | 0.8964 | 0.6715 | 1.205 | 0.8345 | 1.158 |
-| cmp_offset | cmp_offset.cmp_vos_mv: comparator input offset, \|mean\| + 3 sigma over fixed-seed mismatch | +-5 mV (3sigma, 30 samples) | schematic | -2.532 (3sigma, 30 samples) | - | - | - | - |
+| cmp_offset | cmp_offset.cmp_vos_mv: comparator input offset, \|mean\| + 3 sigma over fixed-seed mismatch | +-5 mV (3sigma, 30 samples) | schematic | -2.532 .. 2.716 (3sigma, 30 samples) | -2.567 .. 2.817 (3sigma, 30 samples) | -2.316 .. 2.599 (3sigma, 30 samples) | - | - |
 | inmux_ron | sw_ron.inmux_ron_kohm: input multiplexer on-resistance, worst over 0..1.625 V at the integrating current | <= 20 kOhm | schematic | 2.065 | 4.112 | 1.615 | 3.599 | 2.019 |
 | rstsw_ron | sw_ron.rstsw_ron_kohm: reset switch on-resistance at vcm | <= 20 kOhm | schematic | 8.512 | 10.37 | 6.362 | 11.24 | 8.035 |
 | inmux_break_before_make | sw_ron.inmux_bbm_ns: smallest gap between one channel off and the next on (negative: overlap) | >= 0 ns | schematic | 0.1825 | 0.2922 | 0.119 | 0.2064 | 0.158 |
@@ -181,10 +196,22 @@ The project's own rows (block budgets and design margins):
 | rint_tempco_cold | rc_value.rint_cold_pct: rint from 27 C to -40 C: the kit's res_xhigh_po coefficient, which ngspice drops and rint restores (+16.8..+18.8 % over the res corners) | 15 .. 21 % | schematic | 17.78 | 18.79 | 16.76 | 16.76 | 16.76 |
 | rint_tempco_hot | rc_value.rint_hot_pct: rint from 27 C to 105 C: the kit's res_xhigh_po coefficient, restored (-16.5..-18.8 % over the res corners) | -21 .. -15 % | schematic | -17.63 | -18.81 | -16.45 | -16.45 | -16.45 |
 | rint_noise | rc_value.rint_noise_ratio: rint's noise over a plain resistor's thermal noise (the kit's body alone is noiseless) | 0.9 .. 1.1 | schematic | 1 | 1.001 | 1 | 1.001 | 1 |
-| test_mode_count | convert.count: raw count in test mode (input tied to ground, vin at 0.5 V ignored), ideally 288 | 286 .. 290 | core extracted | 288 | - | - | - | - |
-| logic_power | flow.power_uw: the routed logic's power converting 0.75 V back to back, the logic's share of the power budget | <= 3 uW | logic (routed) | 2.544 | - | - | - | - |
-| pre_rd_mismatch | convert.pre_rd: PRE_RD clocks at zero input over mismatch, one under the 73-clock timeout | <= 72 | core extracted | - | 50 .. 62 (8 samples) | - | - | - |
-| out_peak | convert.out_peak_v: highest integrator output over a zero-input conversion, within the op-amp's swing | <= 1.52 V | core extracted | 1.37 | 1.285 | 1.512 | 1.403 | 1.516 |
+| test_mode_count | convert.count: raw count in test mode (input tied to ground, vin at 0.5 V ignored), ideally 288 | 286 .. 290 | core extracted | 287 | - | - | - | - |
+| logic_power | flow.power_uw: the routed logic's power converting 0.75 V back to back, the logic's share of the power budget | <= 3 uW | logic (routed) | 2.739 | - | - | - | - |
+| pre_rd_mismatch | convert.pre_rd: PRE_RD clocks at zero input over mismatch, one under the 73-clock timeout | <= 72 | core extracted | - | 56 .. 63 (8 samples) | - | - | - |
+| out_peak | convert.out_peak_v: highest integrator output over a zero-input conversion, within the op-amp's swing | <= 1.52 V | core extracted | 1.366 | 1.282 | 1.507 | 1.401 | 1.508 |
+| convert_above_vcm | convert.code: code at vin = 1.3 V (above vcm and full scale): 255, and no error flag (an error prints no code) | 255 .. 255 | core extracted | 255 | - | - | - | - |
+| cmp_noise | cmp_noise.cmp_noise_uv: comparator's own input-referred noise in the core, an estimate from .noise of the preamp (1 kHz..10 GHz over its gain, clock held high); leaves out the StrongARM's regeneration noise (hand estimate 40..62 uV at tt) | <= 130 uV | core extracted | - | 111.4 | - | - | - |
+| cmpfilt_noise | cmp_noise.flt_noise_ratio: the comparator's input filter: its resistor's noise on outf over 4kTR (a noiseless resistor model reads ~0) | 0.9 .. 1.1 | core extracted | 0.9989 | 0.9986 | 0.9991 | 0.998 | 0.999 |
+| decision_noise | model.decision_noise_lsb: rms noise of a code from its two comparator decisions, an estimate: the comparator's own (cmp_noise) at each, the noise on outf weighed by the two trips' difference, the input current's charge between them, over one count of ramp | <= 0.4 LSB | model | 0.2587 | 0.3336 | 0.1922 | 0.2108 | 0.1929 |
+| pre_rd_3sigma | model.pre_rd_3sigma: the model's PRE_RD with the filter's lag and Vos - Vcmp moved by 3 sigma of its spread (op-amp over 100 seeds, comparator over 30, schematic, this corner), the longer sign; two clocks from the 73-clock timeout | <= 71 clocks | model | 64 | 68 | 61 | 63 | 61 |
+| trim_000 | model.trim_000: share of the model's draws (4000 parts: offsets from this corner's spreads, decision noise, trim from 8 noisy test-mode conversions) with \|code_trim - 0\| <= 1 at 0 V | >= 99 % | model | 99.28 | 99.25 | 99.47 | 99.53 | 99.45 |
+| trim_025 | model.trim_025: as trim_000, \|code_trim - 64\| <= 1 at 0.25 V | >= 99 % | model | 99.42 | 99.25 | 99.78 | 99.7 | 99.45 |
+| trim_075 | model.trim_075: as trim_000, \|code_trim - 192\| <= 1 at 0.75 V | >= 99 % | model | 99.78 | 99.58 | 99.97 | 99.85 | 99.95 |
+| model_trip_pre_rd | model.model_trip_pre_rd: PRE_RD's trip as a fractional count (the ramp's crossing of the comparator's trip level between the falling edges around it), model minus transistors, 0.75 V conversion | +-0.2 count | model | -0.01312 | -0.01378 | -0.01094 | -0.01431 | -0.009863 |
+| model_trip_run_down | model.model_trip_run_down: RUN_DOWN's trip as a fractional count, model minus transistors, 0.75 V conversion | +-0.2 count | model | -0.01383 | -0.01413 | -0.01184 | -0.01448 | -0.01065 |
+| model_runup_vx | model.model_runup_vx: out - vg at the end of RUN_UP, model minus transistors, in counts of the run-down slope, 0.75 V conversion | +-0.1 count | model | 0.03634 | 0.02839 | 0.04984 | 0.03612 | 0.05189 |
+| missing_codes | model.missing_codes: codes of no width in the model's sweep (DNL of -1 or less) | <= 0 | model | 0 | 0 | 0 | 0 | 0 |
 <!-- DATASHEET-RESULTS end -->
 
 ### Transfer, INL and DNL (model)
@@ -207,6 +234,48 @@ core extracted (bench opamp_ac, file opamp_ac_loop.txt); dots mark the unity-gai
 and the legend gives each corner's DC loop gain, unity-gain frequency and phase margin, read
 from the same curves. The caption in the picture names the run.*
 
+## Silicon accuracy
+
+The sign-off's transients are noiseless and free of mismatch. What decides codes on silicon
+beyond them (the noise at the two comparator decisions, the op-amp's and the comparator's
+random offsets, PRE_RD's guard against its timeout, the trim) comes from the model bench at
+each corner with that corner's parameters: decision noise is an estimate from .noise on the
+extracted core (the op-amp's output noise through the filter, the filter's own kT/C, the
+comparator preamp's own noise; the StrongARM's regeneration noise is not in it), the offsets'
+spreads from mismatch runs of the schematic blocks inside the bench (the sign-off's seeds), and
+the shares from the model's draws (4000 parts a corner: offsets from the spreads, noise on every
+decision, N0 from 8 noisy test-mode conversions through the logic's arithmetic). The production
+trim takes N0 at tt and uses it at ss_cold and ff_hot on the same seeds (the op-amp's offset per
+seed at the three corners, sign-off samples): a figure with no row.
+
+<!-- DATASHEET-SILICON begin -->
+<!-- generated by tools/datasheet_tables.py; do not edit -->
+From test (`/work/ci1/build/signoff/rapdual/spec/values.csv`). The tester's row: `tester/model_yield.csv`; the production trim: `/tmp/ptrim.txt`.
+
+| Figure (model bench; draws are the model's) | tt | ss_cold | ff_hot | sf_cold | ff_hot_low |
+|---|---|---|---|---|---|
+| decision noise, LSB rms (estimate, row decision_noise <= 0.4) | 0.259 | 0.334 | 0.192 | 0.211 | 0.193 |
+| - noise on outf at a decision, uV (estimate) | 77.8 | 64.4 | 94.4 | 73.3 | 94.6 |
+| - comparator's own, uV (estimate, cmp_noise) | 131.6 | 111.4 | 154.0 | 121.5 | 154.6 |
+| - one count of ramp, mV | 0.838 | 0.547 | 1.334 | 0.955 | 1.334 |
+| filter tau, us (core extracted) | 1.65 | 1.95 | 1.37 | 1.24 | 1.37 |
+| op-amp offset mean / sigma, mV (100 seeds, schematic) | -0.126 / 1.089 | -0.128 / 1.092 | -0.132 / 1.156 | -0.139 / 1.123 | -0.132 / 1.156 |
+| comparator offset mean / sigma, mV (30 seeds, schematic) | 0.100 / 0.868 | 0.117 / 0.878 | 0.150 / 0.829 | 0.125 / 0.870 | 0.117 / 0.779 |
+| PRE_RD at 3 sigma of Vos - Vcmp, clocks (row pre_rd_3sigma <= 71) | 64 | 68 | 61 | 63 | 61 |
+| PRE_RD, both offsets at 3 sigma opposite (no row), clocks | 66 | 71 | 63 | 65 | 63 |
+| op-amp \|mean\| + 3 sigma that PRE_RD allows at 71 clocks, mV | 9.15 | 5.27 | 14.79 | 10.73 | 14.68 |
+| within +-1 LSB after a same-corner trim, 0 / 0.25 / 0.75 V, % (rows trim_*, >= 99) | 99.28 / 99.42 / 99.78 | 99.25 / 99.25 / 99.58 | 99.47 / 99.78 / 99.97 | 99.53 / 99.70 / 99.85 | 99.45 / 99.45 / 99.95 |
+| within +-1 LSB untrimmed (code), 0 / 0.25 / 0.75 V, % (no row) | 89.6 / 91.2 / 98.1 | 89.3 / 90.3 / 97.5 | 88.5 / 90.5 / 98.2 | 88.5 / 90.8 / 98.4 | 90.6 / 90.5 / 98.3 |
+| tester: good parts its windows reject (model's draws, tester/model_yield.csv) | 0 of 4000 (0.000 %) | 0 of 4000 (0.000 %) | 0 of 4000 (0.000 %) | 1 of 4000 (0.025 %) | 2 of 4000 (0.050 %) |
+| tester: bad parts rejected, op-amp offset +-10 and +-14 mV (model) | 800 of 800 | 800 of 800 | 800 of 800 | 800 of 800 | 800 of 800 |
+| production trim (N0 at tt) within +-1 LSB at 0.25 / 0.75 V, % (no row; tools/production_trim.py) | (trim taken here) | 99.58 / 99.62 | 99.92 / 100.00 | - | - |
+<!-- DATASHEET-SILICON end -->
+
+The comparator's kickback on the filtered node (bench cmp_kick, run by hand: note "The
+comparator's input filter"): −0.82 to −1.22 mV when the StrongARM evaluates, taken back at
+precharge; 31 to 70 µV is left at the next deciding edge, within about 6 µV from one decision
+to the next, so it is the same at both trips and cancels.
+
 ## Power
 
 The specification's 25 µW covers the whole converter converting, at tt. The analog part's
@@ -218,7 +287,7 @@ converter.
 
 <!-- DATASHEET-POWER begin -->
 <!-- generated by tools/datasheet_tables.py; do not edit -->
-From the CI run of 2026-12-25 14:16 UTC (.ci/run on a clean clone of 088194c: signoff run signoff/rapdual.toml) (`build/signoff/rapdual/spec/values.csv`). At tt (1.8 V, 27 C); block currents times 1.8 V.
+From test (`/work/ci1/build/signoff/rapdual/spec/values.csv`). At tt (1.8 V, 27 C); block currents times 1.8 V.
 
 | Block | Figure | Netlist | Current (uA) | Power (uW) |
 |---|---|---|---|---|
@@ -227,57 +296,50 @@ From the CI run of 2026-12-25 14:16 UTC (.ci/run on a clean clone of 088194c: si
 | comparator (clocked at 1 MHz) | cmp_tran.cmp_supply_ua | schematic, block alone | 0.8964 | 1.61 |
 | sum of the three blocks | | | | 6.42 |
 | analog part, converting 0.75 V (blocks, switches, rint, cint) | convert.power_uw | core extracted, rest schematic | | 6.59 |
-| conversion control (logic) | flow.power_uw (row logic_power) | logic (routed) | | 2.54 |
-| **whole converter** | convert.power_uw + flow.power_uw | | | **9.13** (limit 25) |
+| conversion control (logic) | flow.power_uw (row logic_power) | logic (routed) | | 2.74 |
+| **whole converter** | convert.power_uw + flow.power_uw | | | **9.32** (limit 25) |
 <!-- DATASHEET-POWER end -->
 
 ## Production test
 
-`make tester` replays the production sequence on transistors at each of the five corners,
-one conversion of the bench `convert` (core extracted, logic in d_cosim, vin through 10 kΩ)
-per step, in this order:
+`make tester` replays the production sequence on transistors at each of the five corners, one
+run of `benches/trim.sp` a corner (core extracted, logic in d_cosim, vin through 10 kΩ, no
+mismatch), in this order:
 
 | Step | Pins | Read | Ideal | Window |
 |---|---|---|---|---|
-| zero | test_mode = 1, vin held at 0.5 V | count | 288 | the corner's result ±1, within 286..290 |
-| v025 | test_mode = 0, vin = 0.25 V | code | 64 | the corner's result ±1, within 62..66 |
-| v075 | test_mode = 0, vin = 0.75 V | code | 192 | the corner's result ±1, within 190..194 |
+| zero | cal pulsed: 8 test-mode conversions | cal_n0, the mean of their 8 counts | 288 | the model's N0 ± (counts/V × 3σ of the op-amp's offset + 3σ of N0 from noise + 0.5): ±3.4 to ±4.1 counts |
+| v025 | vin = 0.25 V, after the calibration | code_trim | 64 | 62..66 (the specification's ±2 LSB) |
+| v075 | vin = 0.75 V | code_trim | 192 | 190..194 |
 
-vin stays at 0.5 V in the zero step so that a test mode that failed to tie the run-up to ground
-would read about 160 counts. A step passes only if the conversion runs, prints its figure, the
-logic flags neither error nor overrange, and the figure lies in its window. The windows
-(`tester/windows.csv`) are generated by `tester/make_windows.py` from a run's corner results
-(normally the sign-off run): the ±1 count guard band is the PRE_RD residue carried into the
-run-down, which moves the result by one count for a change of analog error smaller than one
-count; each window is cut to ±2 of the ideal, the specification's bound. Where a corner has no
-test-mode count, its zero-input run-down count n2 (vin = 0, test_mode = 0, the conversion the
-sign-off makes at every corner) stands in; the file says so. The specification bounds 0.25 V
-at tt only; the tester holds every corner to the same ±2, inside the error budget's 1.6 counts
-there.
-
-The windows judge the simulated corners without mismatch. On silicon the zero-input count also
-carries the op-amp's offset (832 counts/V: the 7 mV |mean| + 3σ bound is 5.8 counts), so a
-silicon test program takes its zero window from the offset's distribution, and the count is
-what a trim would use. The tester's results and run time go to `build/tester/tester_report.md`
-(not committed); see "Production test results" below for the last run.
+The windows (`tester/windows.csv`) come from the model bench's figures at each corner
+(`tester/make_windows.py`), so they cover the spread of good parts, not one noiseless result;
+a window of ±1 count about a noiseless result would reject 12 to 36 % of good parts (design
+review, "The tester's windows reject good parts"). The same windows over the model's draws give
+the good parts they reject and show bad parts rejected (`tester/model_yield.csv`, in the
+table of "Silicon accuracy"). The tester's results and run time go to
+`build/tester/tester_report.md` (not committed).
 
 ### Production test results
 
-From `make tester` (`python3 tester/run_tester.py --jobs 2`), started 2026-12-25 14:43 UTC on
-the logic of the CI run above, with the windows of `tester/windows.csv` (generated at 13:19
-from `signoff sim` corner results, before a sign-off run existed): 15 steps, 15 passed, 0
-failed; run time 1525 s with two conversions at a time on an otherwise idle machine (143 to
-237 s a conversion). Transistors, core extracted, logic in d_cosim:
+From `make tester TESTER_JOBS=5` (`python3 tester/run_tester.py --jobs 5`), started 2026-12-25
+20:35 UTC on commit 64c2f71's logic and core (the code of the final CI run; only documents and
+the sign-off's fault and budget rows changed after it), windows of `tester/windows.csv`
+generated from the CI run of 19:57 UTC: 15 points, 15 passed, 0 failed; run time 2011 s with
+the five corners at once (1906 to 2011 s a corner). Transistors, core extracted, logic in
+d_cosim, no mismatch and no noise:
 
-| Corner | zero: count (window) | v025: code (window) | v075: code (window) | PRE_RD clocks |
-|---|---|---|---|---|
-| tt | 288 (287..289) | 64 (63..65) | 192 (191..193) | 58 |
-| ss_cold | 288 (287..289) | 64 (63..65) | 192 (191..193) | 58 |
-| ff_hot | 288 (287..289) | 64 (63..65) | 192 (191..193) | 57 |
-| sf_cold | 288 (287..289) | 64 (63..65) | 192 (191..193) | 58 |
-| ff_hot_low | 288 (287..289) | 64 (63..65) | 192 (191..193) | 57 |
+| Corner | zero: cal_n0 (window) | 0.25 V: code → code_trim (window) | 0.75 V: code → code_trim (window) |
+|---|---|---|---|
+| tt | 287 (283.72..291.76) | 65 → 64 (62..66) | 192 → 191 (190..194) |
+| ss_cold | 288 (284.15..291.62) | 64 → 64 | 192 → 192 |
+| ff_hot | 288 (283.66..291.89) | 65 → 65 | 192 → 192 |
+| sf_cold | 288 (284.57..291.42) | 64 → 64 | 192 → 192 |
+| ff_hot_low | 288 (284.30..291.75) | 64 → 64 | 192 → 192 |
 
-No step flagged error or overrange.
+Each corner's 8 calibration counts were equal (noiseless); no step flagged error or overrange.
+At tt N0 = 287 takes 0.54 count off the 0.75 V result (d = (2296 − 2304)(128 + 96)/3328), hence
+191: the count's step that a noiseless calibration cannot dither away (see "Not covered").
 
 ## Layout
 
@@ -288,7 +350,12 @@ generators: common-centroid input pairs with dummies, guard rings.*
 
 ## Not covered
 
-- Silicon test limits: the tester's windows judge simulated corners without mismatch.
-- Trim: the figures are before trim; no trim exists (the RC range and the op-amp's offset
-  would be its first users).
+- The transistor replay of the tester and `make trim` are noiseless: a part's 8 calibration
+  counts are equal, so N0 keeps its count's step (up to one count at 0.25 V after the trim);
+  the noisy picture is the model's.
+- Decision noise leaves out the StrongARM's regeneration noise (a hand estimate of 40 to 62 µV
+  at its input at tt, in quadrature with the preamp's).
+- The RC range's own row (454..769 µs) is missed and pending; no RC trim exists.
+- The multiplexer, the reset switch, rint and cint are not drawn: their rows judge schematics
+  with estimated wire loads.
 - A 10-bit version with an auto-zeroed integrator is later work.
