@@ -323,8 +323,8 @@ table of "Silicon accuracy"). The tester's results and run time go to
 ### Production test results
 
 From `make tester TESTER_JOBS=5` (`python3 tester/run_tester.py --jobs 5`), started 2026-12-25
-20:35 UTC on commit 64c2f71's logic and core (the code of the final CI run; only documents and
-the sign-off's fault and budget rows changed after it), windows of `tester/windows.csv`
+20:35 UTC on commit 7dc3c34 (its circuits, logic and benches are those of the final CI run; after it
+only documents and two rows of the sign-off's configuration changed), windows of `tester/windows.csv`
 generated from the CI run of 19:57 UTC: 15 points, 15 passed, 0 failed; run time 2011 s with
 the five corners at once (1906 to 2011 s a corner). Transistors, core extracted, logic in
 d_cosim, no mismatch and no noise:
