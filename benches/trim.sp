@@ -133,6 +133,16 @@ else
         break
       end
       let tk = tdk + 0.5u
+* each bit preset to -1: a failed find would otherwise keep the last conversion's bit
+      let b8 = -1
+      let b7 = -1
+      let b6 = -1
+      let b5 = -1
+      let b4 = -1
+      let b3 = -1
+      let b2 = -1
+      let b1 = -1
+      let b0 = -1
       meas tran b8 find v(cn8) at=$&tk
       meas tran b7 find v(cn7) at=$&tk
       meas tran b6 find v(cn6) at=$&tk
@@ -142,6 +152,12 @@ else
       meas tran b2 find v(cn2) at=$&tk
       meas tran b1 find v(cn1) at=$&tk
       meas tran b0 find v(cn0) at=$&tk
+      let bok = (b8 ge 0)*(b7 ge 0)*(b6 ge 0)*(b5 ge 0)*(b4 ge 0)*(b3 ge 0)*(b2 ge 0)*(b1 ge 0)*(b0 ge 0)
+      if bok lt 0.5
+        echo "trim: a count bit of calibration conversion $&k could not be read; no codes"
+        let ok = 0
+        break
+      end
       let ck = (b8 gt 0.9)*256 + (b7 gt 0.9)*128 + (b6 gt 0.9)*64 + (b5 gt 0.9)*32 + (b4 gt 0.9)*16
       let ck = ck + (b3 gt 0.9)*8 + (b2 gt 0.9)*4 + (b1 gt 0.9)*2 + (b0 gt 0.9)
       let csum = csum + ck
@@ -190,6 +206,32 @@ else
         let vj = vin2_v
       end
       if tr gt 0
+* each bit preset to -1, as above
+        let a7 = -1
+        let a6 = -1
+        let a5 = -1
+        let a4 = -1
+        let a3 = -1
+        let a2 = -1
+        let a1 = -1
+        let a0 = -1
+        let t7 = -1
+        let t6 = -1
+        let t5 = -1
+        let t4 = -1
+        let t3 = -1
+        let t2 = -1
+        let t1 = -1
+        let t0 = -1
+        let b8 = -1
+        let b7 = -1
+        let b6 = -1
+        let b5 = -1
+        let b4 = -1
+        let b3 = -1
+        let b2 = -1
+        let b1 = -1
+        let b0 = -1
         meas tran a7 find v(c7) at=$&tr
         meas tran a6 find v(c6) at=$&tr
         meas tran a5 find v(c5) at=$&tr
@@ -215,6 +257,13 @@ else
         meas tran b2 find v(cn2) at=$&tr
         meas tran b1 find v(cn1) at=$&tr
         meas tran b0 find v(cn0) at=$&tr
+        let bok = (a7 ge 0)*(a6 ge 0)*(a5 ge 0)*(a4 ge 0)*(a3 ge 0)*(a2 ge 0)*(a1 ge 0)*(a0 ge 0)*(t7 ge 0)*(t6 ge 0)*(t5 ge 0)*(t4 ge 0)*(t3 ge 0)*(t2 ge 0)*(t1 ge 0)*(t0 ge 0)*(b8 ge 0)*(b7 ge 0)*(b6 ge 0)*(b5 ge 0)*(b4 ge 0)*(b3 ge 0)*(b2 ge 0)*(b1 ge 0)*(b0 ge 0)
+        if bok lt 0.5
+          echo "trim: a bit of conversion $&j could not be read; no codes for it"
+          let tr = -1
+        end
+      end
+      if tr gt 0
         let cc = (a7 gt 0.9)*128 + (a6 gt 0.9)*64 + (a5 gt 0.9)*32 + (a4 gt 0.9)*16
         let cc = cc + (a3 gt 0.9)*8 + (a2 gt 0.9)*4 + (a1 gt 0.9)*2 + (a0 gt 0.9)
         let ct = (t7 gt 0.9)*128 + (t6 gt 0.9)*64 + (t5 gt 0.9)*32 + (t4 gt 0.9)*16
