@@ -83,13 +83,17 @@ tester: build/rapdual_cosim build/core.gds
 clean:
 	rm -rf build
 
-# The drawn analog block, from its Magic script; the log goes to build/lay_core.log.
+# The drawn cells, each from its Magic script through layout/write.tcl (one GDS a Magic run);
+# the log goes to build/lay_CELL.log.
 .PHONY: layout
 layout: build/core.gds
 
-build/core.gds: layout/core.tcl
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_TCL = layout/core.tcl layout/bias.tcl layout/opamp.tcl layout/comparator.tcl layout/cmpfilt.tcl
+build/core.gds: $(CORE_TCL)
+build/%.gds: layout/%.tcl layout/util.tcl layout/write.tcl
 	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/lay_core.log 2>&1 || { tail -20 build/lay_core.log; exit 1; }
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/write.tcl > build/lay_$*.log 2>&1 || { tail -20 build/lay_$*.log; exit 1; }
 
 # The layout's picture for the datasheet, from the GDS (KLayout in batch).
 PYTHON_EXE ?= python3
