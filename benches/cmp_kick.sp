@@ -31,6 +31,7 @@
 * Figures (core extracted, 2026-12-25), in note "The comparator's input filter (cmpfilt)".
 
 .include $ROOT/netlist/core.spice
+.include $ROOT/netlist/rint_tc.spice
 
 vdd  vdd 0 {vdd}
 vss  vss 0 0
@@ -39,7 +40,7 @@ vref ref 0 {vrefp}
 vclk clks 0 pulse(0 {vdd} 0 3n 3n 0.497u 1u)
 rclk clks clk 1k
 xc   vdd vss vcm vg out clk cmp core
-xr   ref vg vss rint
+xr   ref vg vss rint_tc
 xci  vg out vss cint
 .ic v(out)={vcm+8m} v(vg)={vcm} v(xc.outf)={vcm+8m} v(xc.xcmp.q)={vdd} v(xc.xcmp.qb)=0
 .save v(out) v(xc.outf) v(cmp) v(clks)

@@ -1,8 +1,11 @@
-* rstsw_leak: leakage of the open reset switch into the virtual ground (Rapdual).
+* rstsw_leak: leakage of the open reset switch into the virtual ground, and its on-resistance
+* closed (Rapdual).
 * rstsw open (rst = 0); vg held by a source at vcm, out at the ends of its range,
 * 1.05 V and 1.50 V. Prints rstsw_leak_pa = the larger |current into vg|, in pA.
 * Also rstsw_leak_os_pa: the same with vg at vcm +- 7 mV (the op-amp's 3-sigma offset),
 * where TG1 no longer sees 0 V; information for the error budget, not a row.
+* rstsw_ron_kohm: the switch closed (rst = vdd), vg held at vcm, 100 nA drawn from out;
+*   Ron = (vcm - out)/100 nA.
 * Operating point: the cell has no latch (two inverters), so op is unique.
 
 vdd  vdd 0 {vdd}
@@ -31,7 +34,13 @@ vg6  g6 0 {vcm-7m}
 vo6  o6 0 1.05
 x6   vdd vss g6 o6 vcm rst rstsw
 
-.save i(vg1) i(vg2) i(vg3) i(vg4) i(vg5) i(vg6)
+* closed, for Ron
+vrs  rs 0 {vdd}
+vgc  gc 0 {vcm}
+xc   vdd vss gc oc vcm rs rstsw
+irs  oc 0 100n
+
+.save i(vg1) i(vg2) i(vg3) i(vg4) i(vg5) i(vg6) v(oc) v(vcm)
 
 .control
 set num_threads=1
@@ -45,6 +54,7 @@ let l6 = abs(i(vg6))*1e12
 let rstsw_leak_pa = max(vecmax(l1), vecmax(l2))
 let rstsw_leak_os_pa = max(max(max(vecmax(l3), vecmax(l4)), vecmax(l5)), vecmax(l6))
 print l1 l2 l3 l4 l5 l6
-print rstsw_leak_pa rstsw_leak_os_pa
+let rstsw_ron_kohm = (v(vcm) - v(oc))/100e-9/1e3
+print rstsw_leak_pa rstsw_leak_os_pa rstsw_ron_kohm
 .endc
 .end

@@ -1,10 +1,8 @@
-* sw_ron: on-resistance of the switches at their real current, and the input multiplexer's
-* break-before-make (Rapdual).
+* sw_ron: the input multiplexer's on-resistance at its real current, its break-before-make
+* and its error at rfar while integrating (Rapdual).
 * inmux_ron_kohm: channel IN closed (sel_in = vdd), vin swept 0..1.625 V, 56 nA
 *   (1.125 V / 20 MOhm, the largest integrating current) drawn from rfar; Ron = (vin - rfar)/56 nA,
 *   worst over the sweep.
-* rstsw_ron_kohm: reset switch closed (rst = vdd), vg held at vcm, 100 nA drawn from out;
-*   Ron = (vcm - out)/100 nA.
 * inmux_bbm_ns: the select lines step through the conversion's order gnd -> ref -> in -> ref -> gnd,
 *   the rising line 0.2 ns before the falling one (flop skew), 0.1 ns edges. A channel conducts
 *   while its NMOS gate is above 10% of vdd or its PMOS gate below 90%; the figure is the
@@ -29,12 +27,6 @@ vsrf srf 0 0
 xm1  vdd vss vin vrefp sin sgn srf rfar1 inmux
 iin  rfar1 0 56n
 
-* ---- Ron: rstsw closed ----
-vrs  rs 0 {vdd}
-vgg  g2 0 {vcm}
-xr2  vdd vss g2 out2 vcm rs rstsw
-irs  out2 0 100n
-
 * ---- break-before-make: inmux switching in the conversion's order ----
 * sel_gnd: on until 100.2n, on again from 400n
 * sel_ref: on 100n..200.2n and 300n..400.2n; sel_in: on 200n..300.2n
@@ -55,7 +47,7 @@ rsd  vsd vind 10k
 xm5  vdd vss vind vrefp vss vss vdd rfard inmux
 rld2 rfard vcm 20Meg
 
-.save v(vin) v(rfar1) v(rfaru) v(rfard) v(vrefp) v(out2) v(vdd) v(vcm)
+.save v(vin) v(rfar1) v(rfaru) v(rfard) v(vrefp) v(vdd)
 .save v(xm3.n_in) v(xm3.p_in) v(xm3.n_gnd) v(xm3.p_gnd) v(xm3.n_ref) v(xm3.p_ref)
 
 .control
@@ -73,12 +65,11 @@ while i lt length(ron)
   end
   let i = i + 1
 end
-let rstsw_ron_kohm = (v(vcm) - v(out2))[0]/100e-9/1e3
 let inmux_runup_err_mv = (v(rfaru)[0] - 0.75)*1e3
 let inmux_rundown_err_mv = (v(rfard)[0] - v(vrefp)[0])*1e3
 print inmux_runup_err_mv inmux_rundown_err_mv
 echo "vin at the worst inmux Ron: $&vin_worst V"
-print inmux_ron_kohm rstsw_ron_kohm
+print inmux_ron_kohm
 
 tran 0.01n 500n
 let lo = 0.1*v(vdd)[0]

@@ -29,6 +29,7 @@
 
 .include $ROOT/netlist/rapdual.spice
 .include $ROOT/netlist/core.spice
+.include $ROOT/netlist/rint_tc.spice
 
 vdd  vdd  0 {vdd}
 vss  vss  0 0

@@ -1,11 +1,10 @@
-* rapdual: the whole converter's analog part.
-* core + input multiplexer + integrator reset switch + 20 MOhm rint + 30 pF cint.
-* The conversion control (rtl/rapdual_ctrl.sv) drives sel_in, sel_gnd, sel_ref, rst_int
-* and samples cmp. A parent: decks .include it and netlist/core.spice.
+* rapdual: the converter's analog part for simulation (core, inmux, rint_tc, cint, rstsw)
+* A parent: decks .include it with netlist/core.spice and netlist/rint_tc.spice. The drawn
+* macro (netlist/rapdual_macro.spice) holds the same cells with rint in place of rint_tc.
 .subckt rapdual vdd vss vin vrefp vcm clk sel_in sel_gnd sel_ref rst_int cmp
 xcore vdd vss vcm vg out clk cmp core
 xmux  vdd vss vin vrefp sel_in sel_gnd sel_ref rfar inmux
-xrint rfar vg vss rint
+xrint rfar vg vss rint_tc
 xcint vg out vss cint
 xrst  vdd vss vg out vcm rst_int rstsw
 .ends rapdual
