@@ -1,19 +1,4 @@
-// Rapdual conversion control: the dual-slope sequence, a test mode, and an 8-conversion zero calibration for code_trim.
-//
-//   phase      clocks            rfar              rst_int   leaves when
-//   IDLE       until start, cal  vss               1         start (or cal) sampled high
-//   START      1                 vss               0
-//   RESET      2                 vss               1         cint discharged, out = vg = vcm + Vos
-//   GND_INT    24                vss               0         out rises 24*vcm/RC
-//   PRE_RD     to trip, 24..72   vrefp             0         trip before 24 or none by 73: error, to IDLE
-//   RUN_UP     128               vin (test: vss)   0
-//   RUN_DOWN   N2 to trip, <=321 vrefp             0         N2 = clocks until cmp sampled 0, cut at 321
-//   DONE       1                 vss               1         count = N2, code = clamp(288 - N2, 0, 255), done
-//   CAL        8 x START..DONE   as test mode                cal in IDLE: DONE goes to START 7 times, busy held;
-//                                                            S = sum of the 8 counts, code_trim from it;
-//                                                            an error or a count past 320 (a part far outside
-//                                                            the offset the trim is for) ends it with error
-//                                                            and keeps the last S; start wins over cal in IDLE
+// Rapdual's conversion control: the dual-slope sequence, its test mode and the zero calibration.
 
 `timescale 1ns / 1ps
 
@@ -49,6 +34,21 @@ module rapdual_ctrl (
   localparam int unsigned N2_ZERO   = 288;  // N2 at vin = 0
   localparam int unsigned N_CAL     = 8;    // test-mode conversions a calibration averages
 
+  // The sequence (rfar: the multiplexer's selected input):
+  //   phase      clocks            rfar              rst_int   leaves when
+  //   IDLE       until start, cal  vss               1         start (or cal) sampled high
+  //   START      1                 vss               0
+  //   RESET      2                 vss               1         cint discharged, out = vg = vcm + Vos
+  //   GND_INT    24                vss               0         out rises 24*vcm/RC
+  //   PRE_RD     to trip, 24..72   vrefp             0         trip before 24 or none by 73: error, to IDLE
+  //   RUN_UP     128               vin (test: vss)   0
+  //   RUN_DOWN   N2 to trip, <=321 vrefp             0         N2 = clocks until cmp sampled 0, cut at 321
+  //   DONE       1                 vss               1         count = N2, code = clamp(288 - N2, 0, 255), done
+  //   CAL        8 x START..DONE   as test mode                cal in IDLE: DONE goes to START 7 times, busy held;
+  //                                                            S = sum of the 8 counts, code_trim from it;
+  //                                                            an error or a count past 320 (a part far outside
+  //                                                            the offset the trim is for) ends it with error
+  //                                                            and keeps the last S; start wins over cal in IDLE
   typedef enum logic [2:0] {
     IDLE     = 3'd0,
     START    = 3'd1,

@@ -1,14 +1,4 @@
-// Rapdual zero trim: code_trim from the present count N2 and the sum S of 8 test-mode counts,
-//     t = (S - 2304)(128 + N2),   code_trim = clamp(288 - N2 + ceil((t - 1664)/3328), 0, 255),
-// that is clamp(288 - round(N2 - d), 0, 255) with d = (N0 - 288)(128 + N2)/416, N0 = S/8, and
-// round half up. Combinational: its inputs change once a conversion (count) and once a
-// calibration (S), so it draws almost no switching power.
-//
-// ceil((t - 1664)/3328) = floor((t + 1663)/3328) = floor(floor((t + 1663)/256)/13), and the
-// division by 13 is a multiplication by 5042/2^16 on z = y + 13*310 >= 0, which is exact for
-// z < 6553 (5042*13 = 2^16 + 10). Over the reachable inputs (S 8..2568, N2 1..321) z runs
-// 9..4499; tb/rapdual_ctrl_tb.sv compares this block with the formula at every such pair.
-// Outside them (S < 8 or S > 2568 cannot come from 8 counts of 1..321) the widths wrap.
+// Rapdual's zero trim: code_trim from the present count and the calibration's sum of counts.
 
 `timescale 1ns / 1ps
 
@@ -26,6 +16,17 @@ module rapdual_trim (
   logic        [9:0]  q;            // floor(z / 13) = floor((t + 1663)/3328) + 310
   logic signed [11:0] r;            // 288 - N2 + floor(...): q - 22 - N2
 
+  // Rapdual zero trim: code_trim from the present count N2 and the sum S of 8 test-mode counts,
+  //     t = (S - 2304)(128 + N2),   code_trim = clamp(288 - N2 + ceil((t - 1664)/3328), 0, 255),
+  // that is clamp(288 - round(N2 - d), 0, 255) with d = (N0 - 288)(128 + N2)/416, N0 = S/8, and
+  // round half up. Combinational: its inputs change once a conversion (count) and once a
+  // calibration (S), so it draws almost no switching power.
+  //
+  // ceil((t - 1664)/3328) = floor((t + 1663)/3328) = floor(floor((t + 1663)/256)/13), and the
+  // division by 13 is a multiplication by 5042/2^16 on z = y + 13*310 >= 0, which is exact for
+  // z < 6553 (5042*13 = 2^16 + 10). Over the reachable inputs (S 8..2568, N2 1..321) z runs
+  // 9..4499; tb/rapdual_ctrl_tb.sv compares this block with the formula at every such pair.
+  // Outside them (S < 8 or S > 2568 cannot come from 8 counts of 1..321) the widths wrap.
   assign e  = $signed({1'b0, sum}) - 13'sd2304;
   assign m  = 10'd128 + {1'b0, n2};
   assign x  = e * $signed({1'b0, m}) + 24'sd1663;
