@@ -1,6 +1,5 @@
 * rapdual: the converter's analog part for simulation (core, inmux, rint_tc, cint, rstsw)
-* A parent: decks .include it with netlist/core.spice and netlist/rint_tc.spice. The drawn
-* macro (netlist/rapdual_macro.spice) holds the same cells with rint in place of rint_tc.
+* A parent: decks .include it with netlist/core.spice and netlist/rint_tc.spice.
 .subckt rapdual vdd vss vin vrefp vcm clk sel_in sel_gnd sel_ref rst_int cmp
 xcore vdd vss vcm vg out clk cmp core
 xmux  vdd vss vin vrefp sel_in sel_gnd sel_ref rfar inmux

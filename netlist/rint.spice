@@ -1,6 +1,6 @@
-* rint: Rapdual's 20 MOhm integrating resistor (a = rfar, b = vg), as drawn; rint_tc restores what ngspice drops
+* rint: Rapdual's 20 MOhm integrating resistor as drawn, a = rfar, b = vg (notes/rint.md)
 .subckt rint a b vss
-* 20 segments of res_xhigh_po_0p35, body to vss (derivation in notes/rint.md);
+* 20 segments of res_xhigh_po_0p35, body to vss; rint_tc restores what ngspice drops;
 * l = 135.6: 999.8 kOhm of body + 2 x 112 Ohm of heads a segment, 20.000 MOhm in all at tt
 XR01 a n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 XR02 n1 n2 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
