@@ -1,7 +1,8 @@
 # Rapdual: an 8-bit dual-slope housekeeping ADC on SKY130.
 #   make convert VIN=0.75   one conversion at tt, transistors + logic in d_cosim; prints code and N2
-#   make test               the project's sign-off, drawn core and converter (CI's command)
-#   make layout             the drawn core, build/core.gds, from layout/core.tcl
+#   make test               the project's sign-off: each drawn cell, the macro, the converter (CI's command)
+#   make layout             every drawn cell's GDS (core, inmux, rstsw, rint, cint) from layout/NAME.tcl
+#   make macro              the analog part as one macro: build/rapdual_macro.gds and its LEF abstract
 #   make logic              the conversion control's SystemVerilog bench alone
 #   make tester             the production test on transistors at the five corners (not part of CI)
 #   make trim               the zero trim on transistors at tt, three mismatch samples (not part of CI)
@@ -10,6 +11,8 @@
 VIN     ?= 0.75
 SIGNOFF ?= signoff
 CONFIG  := signoff/rapdual.toml
+LEAVES  := inmux rstsw rint cint
+CELLS_GDS := build/core.gds $(LEAVES:%=build/%.gds)
 
 .PHONY: all convert test logic flow clean
 
@@ -23,7 +26,7 @@ build/rapdual_cosim: rtl/rapdual_trim.sv rtl/rapdual_ctrl.sv rtl/rapdual_cosim.s
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s rapdual_cosim -o $@ $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v \
 	    rtl/rapdual_trim.sv rtl/rapdual_ctrl.sv rtl/rapdual_cosim.sv
 
-convert: build/rapdual_cosim build/core.gds
+convert: build/rapdual_cosim $(CELLS_GDS)
 	@mkdir -p build; rm -rf build/convert
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(VIN) --at tm=0 --samples 0 --out build/convert | tee build/convert.log
 	@log=$$(ls build/convert/spec/convert/*/run.log 2>/dev/null | head -1); \
@@ -45,7 +48,7 @@ logic:
 TRIM_SEED ?= 6
 TRIM_JOBS ?= 2
 .PHONY: trim
-trim: build/rapdual_cosim build/core.gds
+trim: build/rapdual_cosim $(CELLS_GDS)
 	@mkdir -p build; rm -rf build/trim
 	-$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 3 --seed $(TRIM_SEED) -j $(TRIM_JOBS) --out build/trim > build/trim.log 2>&1
 	@rc=0; n=0; for log in build/trim/spec/trim/*/run.log; do \
@@ -62,14 +65,16 @@ trim: build/rapdual_cosim build/core.gds
 flow:
 	sh flow/run.sh
 
-# The INL/DNL code's short tests, then both sign-offs; each runs even when one before it
-# fails, and make fails if any does. The drawn core (signoff/core.toml) first, then the
-# converter with that core extracted (signoff/rapdual.toml).
+# The INL/DNL code's short tests, then the sign-offs; each runs even when one before it
+# fails, and make fails if any does: each drawn cell alone (signoff/core.toml, signoff/NAME.toml
+# for the leaves), the macro (signoff/macro.toml), then the converter with every drawn cell
+# extracted (signoff/rapdual.toml).
 PYTHON ?= python3
-test: build/rapdual_cosim build/core.gds
+test: build/rapdual_cosim $(CELLS_GDS) build/rapdual_macro.gds
 	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'; echo
 	@rc=0; $(PYTHON) -m pytest -q -rxX tests || rc=1; \
-	$(SIGNOFF) run signoff/core.toml || rc=1; $(SIGNOFF) run $(CONFIG) || rc=1; exit $$rc
+	for c in core $(LEAVES) macro; do $(SIGNOFF) run signoff/$$c.toml || rc=1; done; \
+	$(SIGNOFF) run $(CONFIG) || rc=1; exit $$rc
 
 # The production test on transistors at the five corners (benches/trim.sp: a calibration's
 # 8 test-mode counts, then 0.25 V and 0.75 V judged on code_trim) against tester/windows.csv,
@@ -77,23 +82,31 @@ test: build/rapdual_cosim build/core.gds
 # of CI.
 TESTER_JOBS ?= 2
 .PHONY: tester
-tester: build/rapdual_cosim build/core.gds
+tester: build/rapdual_cosim $(CELLS_GDS)
 	$(PYTHON) tester/run_tester.py --jobs $(TESTER_JOBS)
 
 clean:
 	rm -rf build
 
 # The drawn cells, each from its Magic script through layout/write.tcl (one GDS a Magic run);
-# the log goes to build/lay_CELL.log.
-.PHONY: layout
-layout: build/core.gds
+# the log goes to build/lay_CELL.log. The macro's script sources every block's.
+.PHONY: layout macro
+layout: $(CELLS_GDS)
+macro: build/rapdual_macro.gds build/rapdual_macro.lef
 
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_TCL = layout/core.tcl layout/bias.tcl layout/opamp.tcl layout/comparator.tcl layout/cmpfilt.tcl
 build/core.gds: $(CORE_TCL)
+build/rapdual_macro.gds: $(CORE_TCL) $(LEAVES:%=layout/%.tcl)
 build/%.gds: layout/%.tcl layout/util.tcl layout/write.tcl
 	@mkdir -p build
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/write.tcl > build/lay_$*.log 2>&1 || { tail -20 build/lay_$*.log; exit 1; }
+
+# The macro's LEF abstract (Magic's lef write: pins, and obstructions over the rest), built, not
+# committed.
+build/rapdual_macro.lef: build/rapdual_macro.gds layout/lef.tcl
+	CELL=rapdual_macro magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/lef_rapdual_macro.log 2>&1 || { tail -20 build/lef_rapdual_macro.log; exit 1; }
+	@test -s $@ || { echo "no LEF written (see build/lef_rapdual_macro.log)"; exit 1; }
 
 # The layout's picture for the datasheet, from the GDS (KLayout in batch).
 PYTHON_EXE ?= python3

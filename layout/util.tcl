@@ -13,10 +13,12 @@ proc via1 {x y} {
 proc vwire {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
 proc hwire {layer y x1 x2 {w 0.4}} { rect $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
 # a port: metal under a label, in the cell being edited
+# (each port is also recorded in ::pins, cell -> name -> {layer x1 y1 x2 y2}, for the macro)
 proc pin {name idx layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $idx
+    dict set ::pins [cellname list window] $name [list $layer $x1 $y1 $x2 $y2]
 }
 # one generator cell; returns {cellname gate_centre_y} (the cell origin is not the gate's centre
 # when only one gate contact is drawn)
