@@ -21,6 +21,8 @@ The largest unit of the kit's Magic generator is 30 x 30 um (lmax, wmax). So 18 
 | high | 18 * 2.23f * 28.965^2 = 33.68 pF (+12.3 %) |
 
 Separate instances (not mult): each unit takes its own mismatch draw, as drawn.
+As drawn the pitch is 30.8 um across (the generator's bottom contact beside each unit) and
+29.56 um up (notes/layout-cint.md).
 
 ## Bottom-plate wire load (the schematic's estimate before the layout)
 From the Magic extraction rules for metal3 over field (12.37 aF/um^2, 40.99 aF/um of edge).
