@@ -75,3 +75,29 @@
   cint_bot_ff 253.3 fF (the schematic's estimate was 214 fF).
 - Extracted wiring by pair: top-bot 239.6 fF, bot-vss 253.3 fF, top-vss 24.4 fF. top has no
   other neighbour in the cell.
+- In the converter (a scratch copy of signoff/rapdual.toml with a `cint` [[cell]]:
+  layout build/cint.gds, parasitics "c"; the reference is signoff/rapdual.toml, cint's
+  schematic without Cbot; the core extracted in both; 2026-12-26):
+
+  | `signoff sim ... BENCH --corner C` | cint extracted | cint schematic |
+  |---|---|---|
+  | rc_value tt: cint_pf, rc_us | 30.269, 602.19 | 30.005, 596.94 |
+  | rc_value ss_cold | 33.940, 922.15 | 33.676, 914.98 |
+  | rc_value ff_hot | 26.793, 378.67 | 26.529, 374.94 |
+  | convert tt, vin 0.75 (`--at tm=0 --samples 0`): code, pre_rd, out_peak_v | 192, 59, 1.2031 | 192, 59, 1.2037 |
+  | convert ss_cold, vin 0: code, n2, pre_rd, out_peak_v | 0, 288, 60, 1.2814 | 0, 288, 60, 1.2824 |
+  | convert ff_hot, vin 0: code, n2, pre_rd, out_peak_v | 1, 287, 58, 1.5041 | 1, 287, 58, 1.5072 |
+
+  The extracted cint raises RC by 0.9 % (0.264 pF, about half of it the metal4 count of
+  trap 1): the ss_cold end of rc_time_constant (pending) moves from 915 to 922 us; the
+  ff_hot run-up peak falls 3 mV.
+
+## For the macro
+- Metal3 density: the kit's KLayout density deck (met_min_ca_density.lydrc) wants at least
+  40 % of the area clear of metal3 over a finished tile (m3.pd.1d). cint alone misses it
+  (scratch configuration with `density = true`, `--only drc`, 2026-12-26): the sheet covers
+  about 91 % of the cell, and the MIMs need metal3 under 93 % of it anyway (capm.3). It is a
+  tile rule, which cint.toml does not run on a leaf; the macro's and the chip's metal3 must
+  leave room for cint's 16 850 um^2.
+- Route nothing across cint on metal4 or metal5: in silicon it would couple to the capm plates
+  (vg) and Magic would count it against the metal3 sheet (out) instead.
