@@ -96,8 +96,9 @@
 - Metal3 density: the kit's KLayout density deck (met_min_ca_density.lydrc) wants at least
   40 % of the area clear of metal3 over a finished tile (m3.pd.1d). cint alone misses it
   (scratch configuration with `density = true`, `--only drc`, 2026-12-26): the sheet covers
-  about 91 % of the cell, and the MIMs need metal3 under 93 % of it anyway (capm.3). It is a
+  about 91 % of the cell (16 850 of 18 481 um^2), and the MIMs alone need metal3 under
+  about 82 % of it (18 x 29.0 x 29.0 um: each capm and capm.3's 0.14 um round it). It is a
   tile rule, which cint.toml does not run on a leaf; the macro's and the chip's metal3 must
-  leave room for cint's 16 850 um^2.
+  leave room for that.
 - Route nothing across cint on metal4 or metal5: in silicon it would couple to the capm plates
   (vg) and Magic would count it against the metal3 sheet (out) instead.
