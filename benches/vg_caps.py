@@ -6,8 +6,11 @@ A command bench of signoff/macro.toml: reads the extracted rapdual_macro in $SIG
     vg_sub_ff    to vss (the substrate and the grounded rings)
     vg_out_ff    to out (across cint, besides its MIM units)
     vg_clk_ff    to clk, vg_sel_ff to sel_in, sel_gnd and sel_ref, vg_rst_ff to rst_int
-    vg_drv_ff    to the switch drivers' inner nets (inmux's and rstsw's gate lines)
-    vg_other_ff  to every other net, vg_total_ff the sum
+    vg_drv_ff    to the switches' logic: inmux's inner nets (all of them gate logic) and
+                 rstsw's rstb, rsti
+    vg_switching_ff  the sum of clk, sel, rst and drv: every net that steps 0 to vdd
+    vg_other_ff  to every other net (the op-amp's own nets, vcm, vdd, the T-switch's middle
+                 node), vg_total_ff the sum
 The devices' own capacitances (the MIM units, rstsw's and rint's terminals) are the kit
 models' and are not in these figures. Exits non-zero when the netlist or vg is missing.
 """
@@ -57,7 +60,7 @@ def main():
             sums["out"] += c
         elif other in SWITCHING:
             sums[SWITCHING[other]] += c
-        elif re.match(r"x(mux|rst)_", other):
+        elif other.startswith("xmux_") or other in ("xrst_rstb", "xrst_rsti"):
             sums["drv"] += c
         else:
             sums["other"] += c
@@ -66,6 +69,8 @@ def main():
         return 1
     for k, v in sums.items():
         print(f"vg_{k}_ff = {v * 1e15:.4g}")
+    sw = sums["clk"] + sums["sel"] + sums["rst"] + sums["drv"]
+    print(f"vg_switching_ff = {sw * 1e15:.4g}")
     print(f"vg_total_ff = {sum(sums.values()) * 1e15:.4g}")
     return 0
 

@@ -4,6 +4,7 @@
 set lef_cell $env(CELL)
 source layout/$lef_cell.tcl
 load $lef_cell
+select clear
 file mkdir build
 lef write build/$lef_cell.lef -hide
 quit -noprompt
