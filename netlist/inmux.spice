@@ -1,34 +1,9 @@
-* inmux: input multiplexer at the far end of the 20 MOhm integrating resistor.
-* Three transmission gates onto rfar: from vin (sel_in), from vss (sel_gnd), from vrefp
-* (sel_ref). The select lines come from the logic (0/vdd, exactly one high, all changing on
-* the same rising clock edge); the cell makes its own break-before-make.
-*
-* Break-before-make: for each channel x with the other two channels y, z
-*   selb_x = not sel_x                      (the channel's own input inverter)
-*   m_x    = nor3(selb_x, n_y, n_z)          (enabled only while y and z have their NMOS gates low)
-*   p_x    = not m_x   (PMOS gate)           turns on first, turns off first
-*   n_x    = not p_x   (NMOS gate)           turns on last,  turns off last
-* A channel's n_x falls only after its p_x has risen, so n_x low means both of its devices
-* are off; the next channel's NOR3 opens only then. Gap = NOR3 + one inverter delay.
-*
-* Switch sizing (L = 0.35 um): the current is at most 1.625 V / 20 MOhm ~ 56 nA (1.125 V / 20 MOhm
-* in normal use), so Ron is the small-signal channel resistance; the target is Ron <= 20 kOhm at
-* ss, 1.7 V, -40 C over the channel's range. Threshold flavour by channel:
-*   IN (vin 0..1 V): nfet_01v8_lvt 2/0.35 and pfet_01v8_lvt 4/0.35. The worst point is near
-*     0.9..1.0 V, where the NMOS carries its body effect and the PMOS is weak; with a standard
-*     PMOS, Ron reached 19.9 kOhm at 0.95 V and 63 kOhm at 1.0 V at ss_cold, so lvt stays.
-*   GND (0 V) and REF (vrefp = 1.625 V): standard devices. Off, an lvt PMOS whose source sits at
-*     vrefp has only 75 mV of off bias at vdd = 1.7 V and leaked 256 nA at 105 C into rfar
-*     during the run-up (2.96 mV through 10 kOhm + Ron: +0.8 LSB at ff_hot_low); standard
-*     devices leak under 0.01 nA there (note "Input multiplexer: off-channel leakage at 1.7 V
-*     and 105 C"). REF's PMOS is 16/0.35: the IN channel's lvt PMOS still leaks ~0.24 uA
-*     (0.54 uA at fs) from rfar into vin during the run-down, through REF's Ron (0.14 mV of
-*     error at ff_hot_low, sw_ron).
-* Leakage at rfar from the low-impedance side is otherwise harmless (it flows in the source,
-* not in the virtual ground), so W is not minimised.
-* Diffusions: single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (contacted S/D of 0.29 um).
-* Gates: nfet/pfet_01v8 standard-vt, near-minimum.
+* inmux: input multiplexer at the far end of the 20 MOhm integrating resistor (notes/inmux.md)
 .subckt inmux vdd vss vin vrefp sel_in sel_gnd sel_ref rfar
+
+* Selects from the logic (0/vdd, one high); the cell makes its own break-before-make:
+* selb = not sel, m = nor3(selb, n_y, n_z), p = not m (PMOS gate), n = not p (NMOS gate).
+* Gate devices standard-vt, near minimum.
 
 * ---- channel IN: vin -> rfar ----
 XIin_n  selb_in sel_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; input inverter, min size
@@ -44,6 +19,8 @@ XPin_n  p_in m_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ; PMOS gat
 XPin_p  p_in m_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGin_n  n_in p_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ; NMOS gate driver
 XGin_p  n_in p_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* switch: lvt pair, the standard PMOS gave 63 kOhm at vin = 1.0 V, ss_cold (limit 20 kOhm);
+* single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29)
 XSin_n  vin n_in rfar vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSin_p  vin p_in rfar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -60,6 +37,7 @@ XPgn_n  p_gnd m_gnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPgn_p  p_gnd m_gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGgn_n  n_gnd p_gnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGgn_p  n_gnd p_gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* switch: standard devices (passes 0 V with full gate drive; an off lvt PMOS leaks at 105 C)
 XSgn_n  vss n_gnd rfar vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSgn_p  vss p_gnd rfar vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -76,6 +54,9 @@ XPrf_n  p_ref m_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPrf_p  p_ref m_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGrf_n  n_ref p_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGrf_p  n_ref p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* switch: standard devices (an off lvt PMOS at vrefp has 75 mV of off bias at vdd = 1.7 V);
+* PMOS 16 um: the IN lvt PMOS leaks from rfar through this Ron in the run-down (drawn as
+* 4 fingers of 4 um; the extraction gives the drawn junctions)
 XSrf_n  vrefp n_ref rfar vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSrf_p  vrefp p_ref rfar vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends inmux
