@@ -70,7 +70,8 @@ proc inmux_draw {} {
     set yNB 2.0; set yNT [expr {$yNt + 1.4}]           ;# substrate ring, bottom and top lines
     set yPB [expr {$yPb - 1.0}]; set yPT [expr {$a3 + 0.9}]  ;# n-tap ring
     set s1 1.1                           ;# select jogs (metal2)
-    set yvin 19.6; set yvref 20.4        ;# vin and vrefp (metal3) from the west edge
+    set yvin 19.6; set yvref 21.15       ;# vin and vrefp (metal3) from the west edge; vrefp
+                                         ;# over the vdd rail, 1.15 um from vin
     set ytop 21.4                        ;# vdd rail 20.9 .. 21.4; vss rail 0 .. 0.5
 
     # ---- x: ring lines, channel origins, switches, rfar
@@ -199,10 +200,18 @@ proc inmux_draw {} {
         rect m1 [expr {$xs-0.115}] [expr {$yNt+0.2}] [expr {$xs+0.115}] [expr {$ln+0.18}]
         via1 $xs $ln
         if {$ch eq "ref"} {
-            rect m1 [expr {$xs-1.115}] [expr {$yPb-0.435}] [expr {$xs+1.115}] [expr {$yPb-0.205}]
+            # four gate contacts, each on a stub down to a bar on the p level: a bar at the
+            # contacts would run 0.2 um under both drain strips (rfar)
+            foreach d {-0.96 -0.32 0.32 0.96} {
+                rect m1 [expr {$xs+$d-0.115}] [expr {$lp-0.115}] [expr {$xs+$d+0.115}] [expr {$yPb-0.25}]
+            }
+            # the via past the west stub (between the stubs it would sit 0.03 um from them)
+            hwire m1 $lp [expr {$xs-1.45}] [expr {$xs+1.075}] 0.23
+            via1 [expr {$xs-1.45}] $lp
+        } else {
+            rect m1 [expr {$xs-0.115}] [expr {$lp-0.18}] [expr {$xs+0.115}] [expr {$yPb-0.25}]
+            via1 $xs $lp
         }
-        rect m1 [expr {$xs-0.115}] [expr {$lp-0.18}] [expr {$xs+0.115}] [expr {$yPb-0.25}]
-        via1 $xs $lp
         dict lappend nvias $ch $xs
         inmux_trk $lp $xvp($ch) $xs
         lbl p_$ch m2 [expr {$xF($ch) + 0.6}] $lp
