@@ -62,10 +62,10 @@ proc rstsw_draw {} {
 
     # ---- geometry (um)
     set W   6.0                   ;# cell width
-    set H   7.9                   ;# cell height (n-well top)
-    set yN  2.2                   ;# NMOS switches' gate centre (W = 1: diffusion 1.7 .. 2.7)
+    set H   8.0                   ;# cell height (n-well top)
+    set yN  2.3                   ;# NMOS switches' gate centre (W = 1: diffusion 1.8 .. 2.8)
     set yP  5.2                   ;# PMOS switches' gate centre (W = 2: diffusion 4.2 .. 6.2)
-    set yNi 2.49                  ;# inverter NMOS (W = 0.42, top at 2.7)
+    set yNi 2.59                  ;# inverter NMOS (W = 0.42, top at 2.8)
     set yPi 4.62                  ;# inverter PMOS (W = 0.84, bottom at 4.2)
     set g1  0.8                   ;# TG1 gate x
     set g2  [expr {$g1 + 0.64}]   ;# TG2 gate x (abutted: TG1's and TG2's mid strip is one)
@@ -83,9 +83,10 @@ proc rstsw_draw {} {
     set xi1s [expr {$a1 + 0.22}]  ;# I1 source strip
     set ycb  [expr {$yN - 0.775}] ;# NMOS switches' gate contacts (bottom) centre line
     set yct  [expr {$yP + 1.32}]  ;# PMOS switches' gate contacts (top) centre line
-    set ybst 0.82                 ;# bottom band: rstb track (rsti track on ycb)
-    set ytst 7.0                  ;# top band: rsti track (rstb track on yct)
-    set yic  3.05                 ;# inverters' input contacts, in the channel
+    set ybsi [expr {$ycb - 0.1}]  ;# bottom band: rsti track (its via below the contacts' line)
+    set ybst 0.82                 ;# bottom band: rstb track
+    set ytst 7.05                 ;# top band: rsti track (rstb track on yct)
+    set yic  3.1                  ;# inverters' input contacts, in the channel
     set ylk  3.45                 ;# mid link; inverter outputs' via stacks to metal3
     set yvcm 4.0                  ;# vcm to the east edge (metal2)
     set yvia 5.9                  ;# vg's and out's vias on the PMOS strips
@@ -107,11 +108,11 @@ proc rstsw_draw {} {
     dev XI1p $ip $a1 $yPi
 
     # ---- wells, taps, rails
-    rect nwell 0 3.9 $W $H
+    rect nwell 0 3.85 $W $H
     rect m1 0 0 $W 0.48
     rstsw_tap p 0.3 [expr {$W - 0.3}] 0.24
-    rect m1 0 7.35 $W 7.83
-    rstsw_tap n 0.3 [expr {$W - 0.3}] 7.59
+    rect m1 0 7.45 $W 7.93
+    rstsw_tap n 0.3 [expr {$W - 0.3}] 7.69
 
     # ---- straps NMOS to PMOS across the channel (metal1 on the strips)
     foreach x [list $xvg $xmid $xout $xm3 $xvcm] { vwire m1 $x 2.6 4.3 0.23 }
@@ -124,13 +125,15 @@ proc rstsw_draw {} {
 
     # ---- inverter gates: poly from the NMOS gate up to the PMOS gate, a branch east to the
     # input contact in the channel
-    foreach a [list $a2 $a1] {
-        rect poly [expr {$a - 0.075}] 2.7 [expr {$a + 0.075}] 4.2
-        rect poly $a [expr {$yic - 0.085}] [expr {$a + 0.55}] [expr {$yic + 0.085}]
-        rstsw_pc [expr {$a + 0.55}] $yic
+    # (I1's 0.1 um further, so that rst's via pad clears I1's source strip)
+    foreach {a d} [list $a2 0.55 $a1 0.65] {
+        rect poly [expr {$a - 0.075}] 2.8 [expr {$a + 0.075}] 4.2
+        rect poly $a [expr {$yic - 0.085}] [expr {$a + $d}] [expr {$yic + 0.085}]
+        rstsw_pc [expr {$a + $d}] $yic
     }
-    # I2's input (rstb) from I1's output strap
-    hwire m1 $yic [expr {$a2 + 0.55}] $xi1o 0.23
+    # I2's input (rstb) from I1's output strap: one block of metal1 from the contact to the
+    # strap's via pad (no notch between them)
+    rect m1 [expr {$a2 + 0.405}] [expr {$yic - 0.115}] [expr {$xi1o + 0.18}] [expr {$ylk + 0.18}]
 
     # ---- mid: TG1/TG2's strap to TG3's on metal2
     via1 $xmid $ylk
@@ -138,7 +141,7 @@ proc rstsw_draw {} {
     hwire m2 $ylk $xmid $xm3 0.3
 
     # ---- inverter outputs up to metal3 verticals spanning the bands
-    foreach {x yb yt} [list $xi2o $ycb $ytst  $xi1o $ybst $yct] {
+    foreach {x yb yt} [list $xi2o $ybsi $ytst  $xi1o $ybst $yct] {
         via1 $x $ylk
         via2 $x $ylk
         vwire m3 $x $yb $yt 0.3
@@ -148,8 +151,8 @@ proc rstsw_draw {} {
 
     # ---- bottom band: TG1n/TG2n gates (rsti) on one bar, TG3n (rstb) by a stub down
     rect m1 [expr {$g1 - 0.145}] [expr {$ycb - 0.115}] [expr {$g2 + 0.145}] [expr {$ycb + 0.115}]
-    via1 $g2 $ycb
-    hwire m2 $ycb [expr {$g2 - 0.18}] [expr {$xi2o + 0.23}] 0.3
+    via1 $g2 $ybsi
+    hwire m2 $ybsi [expr {$g2 - 0.18}] [expr {$xi2o + 0.23}] 0.3
     vwire m1 $g3 [expr {$ybst - 0.18}] $ycb 0.23
     via1 $g3 $ybst
     hwire m2 $ybst [expr {$g3 - 0.18}] [expr {$xi1o + 0.23}] 0.3
@@ -173,7 +176,7 @@ proc rstsw_draw {} {
     via2 $xout $yvia
 
     # ---- rst: metal2 from the south edge to I1's input contact
-    set xrst [expr {$a1 + 0.55}]
+    set xrst [expr {$a1 + 0.65}]
     via1 $xrst $yic
 
     # ---- inner net names
@@ -182,7 +185,7 @@ proc rstsw_draw {} {
     lbl rstb m1 $xi1o 4.0
 
     # ---- ports (order of .subckt rstsw vdd vss vg out vcm rst)
-    pin vdd 1 m1 0 7.35 0.5 7.83
+    pin vdd 1 m1 0 7.45 0.5 7.93
     pin vss 2 m1 0 0 0.5 0.48
     pin vg  3 m2 [expr {$xvg - 0.2}] $yvia [expr {$xvg + 0.1}] $H
     pin out 4 m3 [expr {$xout - 0.15}] $yvia [expr {$xout + 0.15}] $H
