@@ -97,10 +97,11 @@ proc rstsw_draw {} {
     set in [rstsw_gen sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 0]
     set ip [rstsw_gen sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 0]
     dev XS1n $tn $g1 $yN
-    dev XS2n $tn $g2 $yN
-    dev XS3n $tn $g3 $yN
     dev XS1p $tp $g1 $yP
+    dev XS2n $tn $g2 $yN
     dev XS2p $tp $g2 $yP
+    # TG3: mid to vcm while the switch is open
+    dev XS3n $tn $g3 $yN
     dev XS3p $tp $g3 $yP
     dev XI2n $in $a2 $yNi
     dev XI1n $in $a1 $yNi
@@ -187,7 +188,7 @@ proc rstsw_draw {} {
     # ---- ports (order of .subckt rstsw vdd vss vg out vcm rst)
     pin vdd 1 m1 0 7.45 0.5 7.93
     pin vss 2 m1 0 0 0.5 0.48
-    pin vg  3 m2 [expr {$xvg - 0.2}] $yvia [expr {$xvg + 0.1}] $H
+    pin vg  3 m2 [expr {$xvg - 0.4}] $yvia [expr {$xvg - 0.1}] $H
     pin out 4 m3 [expr {$xout - 0.15}] $yvia [expr {$xout + 0.15}] $H
     pin vcm 5 m2 [expr {$W - 0.5}] [expr {$yvcm - 0.15}] $W [expr {$yvcm + 0.15}]
     pin rst 6 m2 [expr {$xrst - 0.15}] 0 [expr {$xrst + 0.15}] $yic
