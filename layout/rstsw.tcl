@@ -170,7 +170,7 @@ proc rstsw_draw {} {
     via1 $xvcm $yvcm
     hwire m2 $yvcm [expr {$xvcm - 0.18}] $W 0.3
 
-    # ---- vg: via on TG1p's left strip, metal2 straight up
+    # ---- vg: via on TG1p's left strip, its metal2 pin 0.2 um west (away from TG1p's gate contact)
     via1 [expr {$xvg - 0.05}] $yvia
     # ---- out: via stack on TG2p's right strip, metal3 straight up
     via1 $xout $yvia
