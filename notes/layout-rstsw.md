@@ -66,7 +66,7 @@ rstb tracks start at TG2's gate and run east; rst stays at the far east end.
    (2154 pA at ff_hot_low). `signoff/rstsw.toml` therefore has the converter's five corners.
 
 ## Results
-`signoff run signoff/rstsw.toml -j 2 --out build/signoff_rstsw` (2026-12-26 00:36 UTC):
+`signoff run signoff/rstsw.toml -j 2 --out build/signoff_rstsw` (2026-12-26 00:37 UTC, after the last change to the script):
 SIGNOFF PASS: drc (KLayout deck and Magic's full rules) no violation, lvs 10 devices and 6
 ports match, pex 14.73 fF of wiring, spec met at the five corners, fault caught
 (rstsw_leakage 2154 pA at ff_hot_low with TG3 left out).
