@@ -27,7 +27,9 @@ proc gen {device args} {
     set g [magic::gencell_makecell sky130::$device {*}$args]
     load $g
     box values -1000um -1000um 1000um 1000um
-    select area [expr {[string match *nfet* $device] ? "nfet" : "pfet"}]
+    set gl [expr {[string match *nfet* $device] ? "nfet" : "pfet"}]
+    if {[string match *_lvt* $device]} { append gl lvt }   ;# lvt gates are nfetlvt / pfetlvt
+    select area $gl
     set b [select bbox]
     select clear
     load $parent
