@@ -108,7 +108,9 @@ build/rapdual_macro.lef: build/rapdual_macro.gds layout/lef.tcl
 	CELL=rapdual_macro magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/lef_rapdual_macro.log 2>&1 || { tail -20 build/lef_rapdual_macro.log; exit 1; }
 	@test -s $@ || { echo "no LEF written (see build/lef_rapdual_macro.log)"; exit 1; }
 
-# The layout's picture for the datasheet, from the GDS (KLayout in batch).
+# The layout pictures for the datasheet, from the GDS (KLayout in batch): blocks named, scale bar.
 PYTHON_EXE ?= python3
-doc/core-layout.png: build/core.gds layout/core_png.py
-	$(PYTHON_EXE) layout/core_png.py build/core.gds $@
+doc/core-layout.png: build/core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py build/core.gds core $@
+doc/macro-layout.png: build/rapdual_macro.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py build/rapdual_macro.gds rapdual_macro $@ 800
