@@ -16,6 +16,8 @@ Tables filled (doc/datasheet.md keeps the text around them):
   DATASHEET-CORNERS  the corners of the locked limits, with RC from the row rc_time_constant
   DATASHEET-RESULTS  every row of the configuration, per corner, with the netlist it judged
   DATASHEET-POWER    power per block at tt
+  MACRO-FIGURES      with --macro DIR (a run of signoff/macro.toml): the macro's size, area,
+                     its conversion at tt and the virtual ground's coupling by net
   DATASHEET-SILICON  per corner, the model bench's figures that no noiseless transient shows
                      (its model_params.txt in spec/model/CORNER: decision noise and its parts,
                      the offsets' spreads, PRE_RD at 3 sigma, trimmed and untrimmed shares),
@@ -74,7 +76,16 @@ def netlist_kind(bench, cfg):
         deck = open(b["deck"]).read()
     except OSError:
         return "?"
-    ext = [c for c in drawn if re.search(rf"netlist/{c}\.spice", deck)]
+    # the cells the deck holds: its instances, and theirs in the parents it includes
+    used, texts, seen = set(), [deck], set()
+    while texts:
+        t = texts.pop()
+        used |= {l.split()[-1] for l in t.splitlines() if re.match(r"^\s*x\S+\s", l, re.I)}
+        for inc in re.findall(r"^\s*\.include\s+\$ROOT/(netlist/\S+\.spice)", t, re.M):
+            if inc not in seen and os.path.exists(inc):
+                seen.add(inc)
+                texts.append(open(inc).read())
+    ext = [c for c in drawn if c in used]
     return f"{', '.join(ext)} extracted" if ext else "schematic"
 
 
@@ -227,7 +238,8 @@ def first(vals, row, corner):
 
 def corners_table(cfg, vals):
     lines = ["| Corner | Process | vdd (V) | Temperature (C) | res, cap | vcm, vrefp (V) "
-             "| RC (us), rc_value, schematic | Stresses |", "|---|---|---|---|---|---|---|---|"]
+             f"| RC (us), rc_value, {netlist_kind('rc_value', cfg)} | Stresses |",
+             "|---|---|---|---|---|---|---|---|"]
     for c in cfg["corner"]:
         rc = first(vals, "rc_time_constant", c["name"])
         rc_t = f"{rc:.1f}" if rc is not None else "not run"
@@ -348,6 +360,48 @@ def silicon_table(runs, yield_csv, ptrim):
     return "\n".join(lines)
 
 
+def macro_table(macro_dir, lef):
+    """The macro's figures: its area (the sign-off's), its size (the LEF's SIZE), its rows and
+    the virtual ground's wiring capacitance by neighbour (vg_caps' printed figures)."""
+    import json
+    rep = os.path.join(macro_dir, "report.json")
+    if not os.path.exists(rep):
+        sys.exit(f"datasheet_tables: {rep} is missing (a run of signoff/macro.toml)")
+    r = json.load(open(rep))
+    fig = r.get("figures", {})
+    size = "not built"
+    if os.path.exists(lef):
+        m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", open(lef).read())
+        size = f"{float(m.group(1)):.1f} x {float(m.group(2)):.1f} um" if m else "unread"
+    vg = {}
+    for log in glob.glob(os.path.join(macro_dir, "spec", "vg_caps", "*", "command.log")):
+        for line in open(log):
+            m = re.match(r"^(vg_\w+_ff) = (\S+)", line)
+            if m:
+                vg[m.group(1)] = m.group(2)
+    conv = {}
+    for log in glob.glob(os.path.join(macro_dir, "spec", "macro_convert", "*", "run.log")):
+        for line in open(log):
+            m = re.match(r"^(code|n2|pre_rd|power_uw|code_err_lsb) = (\S+)", line)
+            if m:
+                conv[m.group(1)] = m.group(2)
+    def g(d, k):
+        return fmt(d[k]) if k in d else "not run"
+    lines = ["| Figure | Value |", "|---|---|",
+             f"| verdict of signoff/macro.toml | {r.get('verdict', 'unread')} |",
+             f"| size (LEF) | {size} |",
+             f"| area | {round(fig['rapdual_macro.area_um2']) if 'rapdual_macro.area_um2' in fig else 'not run'} um^2 |",
+             f"| wiring capacitance, all nets (extraction) | {round(fig['rapdual_macro.wiring_fF']) if 'rapdual_macro.wiring_fF' in fig else 'not run'} fF |",
+             f"| 0.75 V at tt on the extracted macro: code, code - 256 vin, N2, PRE_RD | "
+             f"{g(conv, 'code')}, {g(conv, 'code_err_lsb')} LSB, {g(conv, 'n2')}, {g(conv, 'pre_rd')} |",
+             f"| power over that conversion (analog) | {g(conv, 'power_uw')} uW |",
+             f"| vg's wiring capacitance to vss, to out | {g(vg, 'vg_sub_ff')} fF, {g(vg, 'vg_out_ff')} fF |",
+             f"| vg's to clk, the selects, rst_int, the switches' logic | {g(vg, 'vg_clk_ff')}, "
+             f"{g(vg, 'vg_sel_ff')}, {g(vg, 'vg_rst_ff')}, {g(vg, 'vg_drv_ff')} fF (row vg_switching_cap: at most 1 fF in all) |",
+             f"| vg's to every other net (the op-amp's own, vcm, vdd) | {g(vg, 'vg_other_ff')} fF |"]
+    return "\n".join(lines)
+
+
 def fill(doc, tag, body, note):
     begin, end = f"<!-- {tag} begin -->", f"<!-- {tag} end -->"
     if begin not in doc or end not in doc:
@@ -366,6 +420,9 @@ def main():
     ap.add_argument("--doc", default="doc/datasheet.md")
     ap.add_argument("--yield-csv", default="tester/model_yield.csv",
                     help="the tester's windows over the model's draws")
+    ap.add_argument("--macro", default=None,
+                    help="a run of signoff/macro.toml (its folder), for the macro's figures")
+    ap.add_argument("--macro-lef", default="build/rapdual_macro.lef")
     ap.add_argument("--production-trim", default=None,
                     help="the output of tools/production_trim.py on the same run")
     a = ap.parse_args()
@@ -389,6 +446,10 @@ def main():
         doc = fill(doc, "DATASHEET-SILICON", silicon_table(a.runs, a.yield_csv, a.production_trim),
                    note + f" The tester's row: `{a.yield_csv}`" + (
                        f"; the production trim: `{a.production_trim}`." if a.production_trim else "."))
+    if a.macro:
+        doc = fill(doc, "MACRO-FIGURES", macro_table(a.macro, a.macro_lef),
+                   f"From {a.describe} (`{a.macro}/report.json` and its logs; the size from "
+                   f"`{a.macro_lef}`).")
     open(a.doc, "w").write(doc)
     print(f"datasheet_tables: filled {a.doc} from {', '.join(a.runs)}")
 

@@ -8,13 +8,17 @@ SystemVerilog (`rtl/`), and the benches are plain ngspice decks (`benches/`).
 
 ## Block diagram
 
+Every analog block is drawn ([drawn]: its own Magic script under `layout/`, DRC and LVS clean
+alone, extracted in every bench of the converter), and the analog part is one macro with pins,
+`rapdual_macro` (`layout/rapdual_macro.tcl`, 192.3 x 234.8 um).
+
 ```
-            inmux (3 transmission gates,               rint 20 MΩ         cint 30 pF
+            inmux [drawn] (3 transmission gates,      rint [drawn] 20 MΩ   cint [drawn] 30 pF
  vin   ──┐   own break-before-make)                   (res_xhigh_po)     (cap_mim_m3_1)
  vss   ──┼──[sel_in | sel_gnd | sel_ref]── rfar ──/\/\/\── vg ──┬───||──────┬── out
  vrefp ──┘                                                     │  top  bot  │
-                                                               ├─[rstsw]────┤  (T-switch, mid node to vcm)
-                                                               │            │
+                                                               ├─[rstsw]────┤  rstsw [drawn] (T-switch,
+                                                               │            │   mid node to vcm)
                                           vcm ──(+) opamp (−)──┘            │
                                                     └── out ────────────────┤
                                                                             │ cmpfilt (0.75 MΩ, 1.82 pF)
@@ -22,9 +26,9 @@ SystemVerilog (`rtl/`), and the benches are plain ngspice decks (`benches/`).
                                                                             ▼
                                        vcm ──(−) comparator (+)──── outf    cmp ──► logic
                                                    clk
- core (drawn) = bias (beta multiplier, ib_op / ib_cmp) + opamp (current-buffer Miller)
+ core [drawn] = bias (beta multiplier, ib_op / ib_cmp) + opamp (current-buffer Miller)
                 + cmpfilt (the comparator's input filter) + comparator (preamp, StrongARM, SR latch)
- not drawn yet: inmux, rstsw, rint, cint (schematics)
+ rapdual_macro [drawn] = core + inmux + rint + cint + rstsw, pins on its boundary
 
  logic (rtl/rapdual_ctrl.sv, rtl/rapdual_trim.sv): clk rst_n start test_mode cal cmp ──►
         sel_in sel_gnd sel_ref rst_int code[7:0] code_trim[7:0] count[8:0] done busy overrange error
@@ -179,35 +183,38 @@ From `.ci/run` (which runs `make test`: the model's and the INL/DNL code's tests
 
 Two commands do all the set-up and use on a fresh machine with the tools below:
 
-    make convert VIN=0.75     # one conversion at tt: extracted core + logic in d_cosim; prints code and N2
+    make convert VIN=0.75     # one conversion at tt: extracted cells + logic in d_cosim; prints code and N2
     make test                 # the project's tests and sign-off (CI runs this through .ci/run)
 
-Both build what they need first: the conversion control for d_cosim, and the drawn core
-(`build/core.gds`, from `layout/core.tcl` by Magic). `make test` runs the model's and the INL/DNL
-code's short tests (pytest), then two sign-offs: the drawn core alone (`signoff/core.toml`: DRC, LVS,
-extraction, its supply row, the planted layout fault) and the converter with that core
-extracted (`signoff/rapdual.toml`: every bench at the five corners, the model at each corner,
-the logic's bench and its OpenROAD flow, the planted faults).
+Both build what they need first: the conversion control for d_cosim, and the drawn cells
+(`build/NAME.gds`, from `layout/NAME.tcl` by Magic through `layout/write.tcl`). `make test`
+runs the model's and the INL/DNL code's short tests (pytest), then the sign-offs: each drawn
+cell alone (`signoff/core.toml` and `signoff/inmux.toml`, `rstsw.toml`, `rint.toml`,
+`cint.toml`: DRC, LVS, extraction and rows on the cell), the macro (`signoff/macro.toml`: DRC,
+LVS of the whole, its LEF, the virtual ground's coupling, a conversion on the extracted macro)
+and the converter with every drawn cell extracted (`signoff/rapdual.toml`: every bench at the
+five corners, the model at each corner, the logic's bench and its OpenROAD flow, the planted
+faults).
 
-Other targets (not part of CI): `make tester` replays the production sequence on transistors
-at the five corners (a calibration's 8 test-mode counts, then 0.25 V and 0.75 V judged on
-code_trim, one run of `benches/trim.sp` a corner) against `tester/windows.csv`, whose windows
-come from the model's spreads, and writes its result, the share of good parts its windows
-reject over the model's draws, and its run time to `build/tester/`; `make trim` runs the zero
-trim on transistors at tt on three mismatch samples (note "Zero trim on transistors");
-`make logic` runs the logic's bench alone; `make flow` the logic's
-OpenROAD flow alone; `make doc/core-layout.png` redraws the layout picture (KLayout's Python
-module, `$PYTHON_EXE`). The datasheet is `doc/datasheet.md`; its tables come from a sign-off
-run through `tools/datasheet_tables.py`, its plots through `doc/plots.py`.
+Other targets (not part of CI): `make macro` builds the macro's GDS and its LEF abstract
+(`build/rapdual_macro.lef`, Magic's `lef write`); `make tester` replays the production sequence
+on transistors at the five corners (a calibration's 8 test-mode counts, then 0.25 V and 0.75 V
+judged on code_trim, one run of `benches/trim.sp` a corner) against `tester/windows.csv`,
+whose windows come from the model's spreads, and writes its result, the share of good parts
+its windows reject over the model's draws, and its run time to `build/tester/`; `make trim`
+runs the zero trim on transistors at tt on three mismatch samples (note "Zero trim on
+transistors"); `make logic` runs the logic's bench alone; `make flow` the logic's OpenROAD flow
+alone; `make doc/core-layout.png doc/macro-layout.png` redraws the layout pictures (KLayout's
+Python module, `$PYTHON_EXE`). The datasheet is `doc/datasheet.md`; its tables come from the
+sign-off runs through `tools/datasheet_tables.py`, its plots through `doc/plots.py`.
 
 Tools the project needs: ngspice (with XSPICE `d_cosim` and Icarus Verilog's `ivlng.so`),
 Icarus Verilog, Magic with the kit's set-up, GNU make, the SKY130A kit under `$PDK_ROOT`,
 OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), Python 3 with
 numpy, scipy, matplotlib and pytest (`.ci/run` installs the four from PyPI when missing), and
-**`signoff`**, the sign-off command that judges the project (`signoff run signoff/core.toml`,
-`signoff run signoff/rapdual.toml`). Its last line is the verdict, and only **SIGNOFF PASS**
-is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
-`signoff/pending`, which CI prints.
+**`signoff`**, the sign-off command that judges the project (`signoff run signoff/NAME.toml`).
+Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 Crossings (corners that the specification's ranges allow and the lock leaves out) are run by
 hand, outside CI: `signoff sim signoff/crossings.toml BENCH --corner NAME` (note
@@ -217,17 +224,17 @@ hand, outside CI: `signoff sim signoff/crossings.toml BENCH --corner NAME` (note
 
 | path | what |
 |---|---|
-| `netlist/` | one subcircuit a file: `bias`, `opamp`, `cmpfilt` (the comparator's input filter), `comparator`, `inmux`, `rstsw`, `rint`, `cint`; parents `core`, `rapdual` |
-| `layout/` | `core.tcl`, the Magic script that draws `core` from the kit's device generators; `core_png.py`, which makes `doc/core-layout.png` |
+| `netlist/` | one subcircuit a file: `bias`, `opamp`, `cmpfilt` (the comparator's input filter), `comparator`, `inmux`, `rstsw`, `rint`, `cint`; `rint_tc` (rint with the kit's lost temperature coefficient and noise restored); parents `core`, `rapdual` (for simulation), `rapdual_macro` (the drawn macro's schematic) |
+| `layout/` | one Magic script a drawn cell: `core.tcl` (places `bias.tcl`, `opamp.tcl`, `comparator.tcl`, `cmpfilt.tcl`), `inmux.tcl`, `rstsw.tcl`, `rint.tcl`, `cint.tcl`, `rapdual_macro.tcl` (the macro); `util.tcl` (drawing primitives), `write.tcl` (writes one GDS), `lef.tcl` (the macro's LEF), `png.py` (the layout pictures) |
 | `rtl/` | `rapdual_ctrl.sv` (the conversion control, calibration included), `rapdual_trim.sv` (the trim's arithmetic), `rapdual_cosim.sv` (its wrapper for d_cosim: one input vector, outputs in two ports of at most 32 bits) |
 | `tb/` | the logic's self-checking bench (behavioural integrator and comparator, reset test), and the routed netlist's gate-level bench for the flow's power |
 | `flow/` | the logic through the kit's stock OpenROAD flow for sky130hd (`run.sh`, `config.mk`, constraints, timing and power report) |
-| `benches/` | ngspice decks, one per bench of `signoff/rapdual.toml` and `signoff/core.toml` |
-| `signoff/` | the sign-off configurations (`rapdual.toml`, `core.toml`; `crossings.toml`, run by hand), the locked limits, the pending list |
+| `benches/` | ngspice decks, one per bench of the sign-off configurations; `vg_caps.py`, the macro's bench that reads vg's wiring capacitors from its extraction |
+| `signoff/` | the sign-off configurations (`rapdual.toml`; one per drawn cell: `core.toml`, `inmux.toml`, `rstsw.toml`, `rint.toml`, `cint.toml`; `macro.toml`; `crossings.toml`, run by hand), the locked limits, the pending list |
 | `model/` | the converter's model (`rapdual_model.py`, clock by clock, with gain, offset, leakage, comparator and its input filter, injection, decision noise and the trim's arithmetic), its INL/DNL code (`inldnl.py`) and its sign-off bench (`bench.py`, bench `model`: each corner's parameters from that corner's transistors, core extracted; offsets' spreads, decision noise, PRE_RD at 3 sigma and the trimmed accuracy over the model's draws) |
 | `tests/` | the model's and the INL/DNL code's short tests (pytest), their capture files (`cases/`, written by `cases/make_cases.py`) |
 | `tests/faults/` | planted faults, patches that the sign-off applies to a copy |
-| `notes/` | design notes per block, design failures (cause and fix), the review table |
+| `notes/` | design notes per block and per drawn cell (`layout-NAME.md`), design failures (cause and fix), the RC range's three attempts (`rc-attempts.md`) |
 | `tester/` | `make tester`: the production sequence on transistors (`run_tester.py`), its windows (`windows.csv`) and the model's draws through them (`model_yield.csv`), both generated by `make_windows.py` from the model bench's runs |
-| `doc/` | the datasheet (`datasheet.md`), its plots and their script (`plots.py`), the design review table (`design_review.rst`), the core's layout picture |
+| `doc/` | the datasheet (`datasheet.md`), its plots and their script (`plots.py`), the design review table (`design_review.rst`), the layout pictures of the core and the macro |
 | `tools/` | `readme_table.py` (the table above, from a sign-off run), `datasheet_tables.py` (the datasheet's tables, from a sign-off run), `production_trim.py` (the production trim's figure: N0 at tt used at ss_cold and ff_hot, from a sign-off run) |

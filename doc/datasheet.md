@@ -3,9 +3,9 @@
 Engineering notes. The results tables below are generated from a sign-off run by
 `tools/datasheet_tables.py`; the plots by `doc/plots.py`. Each figure says what it judged:
 **model** (the Python model, with parameters from that corner's transistors), **schematic**
-(the block's hand-written netlist alone), **core extracted** (Magic's extraction of the drawn
-core, capacitance only, with the undrawn cells as schematics) or **logic** (the SystemVerilog
-bench, or the routed logic from its flow).
+(the block's hand-written netlist alone), **extracted** (Magic's extraction of the drawn cells
+named, capacitance only) or **logic** (the SystemVerilog bench, or the routed logic from its
+flow).
 
 ## What it is
 
@@ -25,8 +25,9 @@ preamplified StrongARM comparator with an SR latch, behind a first-order input f
 wideband noise at its two decisions; an input multiplexer of three transmission gates; a reset
 T-switch across the capacitor; the conversion control in synthesisable SystemVerilog, with a
 digital zero trim (`cal`, `code_trim`). Bias, op-amp, filter and comparator form the drawn
-`core` (doc/core-layout.png); its extraction is what the converter's benches simulate. The
-multiplexer, reset switch, rint and cint are not drawn yet (schematics).
+`core`; the multiplexer, reset switch, rint and cint are drawn as cells of their own, and the
+five form the macro `rapdual_macro` with pins on its boundary (see "Layout"). The converter's
+benches simulate each cell's extraction.
 
 ```
  vin ──┐      inmux (3 TGs)        rint 20 MΩ          cint 30 pF
@@ -343,10 +344,42 @@ At tt N0 = 287 takes 0.54 count off the 0.75 V result (d = (2296 − 2304)(128 +
 
 ## Layout
 
+Every analog block is drawn by its own Magic script from the kit's device generators
+(`layout/NAME.tcl`: core, with bias, opamp, comparator and cmpfilt in files of their own;
+inmux, rstsw, rint, cint), DRC clean in the kit's KLayout deck and Magic's full rules and LVS
+clean alone (`signoff/NAME.toml`, each with one or more rows on the cell). The analog part is
+one macro, `rapdual_macro` (`layout/rapdual_macro.tcl`, `make macro`), which places the five
+cells, joins them with short straps and has every port on its boundary; `signoff/macro.toml`
+checks its DRC, LVS of the whole, its LEF abstract (built by `make macro`, not committed), the
+virtual ground's coupling to switching nets, and a 0.75 V conversion on the extracted macro.
+
+<!-- MACRO-FIGURES begin -->
+<!-- MACRO-FIGURES end -->
+
+![The macro](macro-layout.png)
+
+*rapdual_macro from layout/rapdual_macro.tcl: the core on top, the multiplexer (on its side),
+rint and the reset switch in the gap, cint below; vg, out and vcm run on metal4 columns from
+the op-amp's pins straight down to the switch, rint's end and cint's plates.*
+
+Pins of the macro (the LEF's rectangles; directions as the converter uses them):
+
+| Pin | Direction | Layer | Side |
+|---|---|---|---|
+| vdd | supply | metal4 | west |
+| vss | ground | metal4 | west |
+| vin | analog input | metal3 | west |
+| vrefp | analog input | metal3 | west |
+| vcm | analog input | metal3 | east |
+| clk | input (comparator clock) | metal5 | north |
+| sel_in, sel_gnd, sel_ref | input (from the logic) | metal3 | west |
+| rst_int | input (from the logic) | metal2 | east |
+| cmp | output (to the logic) | metal5 | north |
+
 ![The drawn core](core-layout.png)
 
-*The drawn core (bias, op-amp, comparator) from layout/core.tcl, Magic with the kit's device
-generators: common-centroid input pairs with dummies, guard rings.*
+*The drawn core (bias, op-amp, the comparator's filter, comparator) from layout/core.tcl:
+common-centroid input pairs with dummies, guard rings.*
 
 ## Not covered
 
@@ -356,6 +389,4 @@ generators: common-centroid input pairs with dummies, guard rings.*
 - Decision noise leaves out the StrongARM's regeneration noise (a hand estimate of 40 to 62 µV
   at its input at tt, in quadrature with the preamp's).
 - The RC range's own row (454..769 µs) is missed and pending; no RC trim exists.
-- The multiplexer, the reset switch, rint and cint are not drawn: their rows judge schematics
-  with estimated wire loads.
 - A 10-bit version with an auto-zeroed integrator is later work.
