@@ -15,7 +15,7 @@ North to south:
 - the core (188.2 x 81.9 um), as drawn for signoff/core.toml;
 - a gap of 52 um: the multiplexer on the west (turned on its side, transposed: its selects
   face the west edge, rfar faces north), rint on its side east of it (a at its west end,
-  b at its east end, which the odd count of 41 segments allows: notes/layout-rint.md), the
+  b at its east end: notes/layout-rint.md), the
   reset switch east of vg's column;
 - cint (189.1 x 97.8 um), its plates' pins on its north edge under the column.
 

@@ -1,28 +1,48 @@
 # Layout of rint
 
-`layout/rint.tcl` draws `rint` with one call of the kit's generator:
-`sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 66.18 nx 43 guard 1 viagb 100` (43 bars at 0.83 um
-pitch in the generator's own substrate ring, mcon and metal1 on the ring's bottom side only,
-as in the bias's string). Bars 1..41 are the 41 segments of `netlist/rint.spice`, in series by
-metal1 straps over the bar ends, at the top for odd k and at the bottom for even k (a
-serpentine); bars 0 and 42 are dummies with both ends on the ring (local interconnect), so
-every active bar has a bar on each side. a (rfar) leaves bar 1's bottom pad and b (vg) bar
-41's top pad, each by via1 and metal2 across its side of the ring; vss is the ring (the
-resistors' substrate terminal). The generator's `dummy` parameter draws nothing for poly
-resistors here, so the dummies are plain bars of the array.
+`layout/rint.tcl` draws `rint` from the kit's generator for res_xhigh_po_0p35 (w 0.35): 43
+legs at 0.83 um pitch in one substrate guard ring (`ring` from layout/util.tcl, metal1 on its
+left and right sides, its lines 0.105 um outside the legs' implant across and 0.365 um along,
+as the generator draws its own):
+- leg 1, a straight segment of l = 64.02 um (a at its bottom end);
+- legs 2..41, 20 U-shaped segments: the generator's snake of two legs of 65.5 um and a bend
+  (`nx 2 snake 1`), placed mirrored so that the bend is at the bottom and both ends at the
+  top; extracted as one device of l = 132.33 each;
+- local-interconnect straps at the top join leg 1 to the first U and each U to the next, so
+  that b (vg) is the last U's second leg's top end, at the end opposite a;
+- legs 0 and 42, straight dummies with both ends on the ring (vss), so that every active leg
+  has a leg on each side;
+- a leaves on metal2 across the ring's bottom side, b (an mcon and via1 on its end) across its
+  top side; vss is the ring, the resistors' substrate terminal.
+The straight legs are 64.02 um, not 65.5, and lifted 0.74 um with the U's, so that every pad
+meets the straps' level and every leg's implant the same outline. The legs are generated as
+cells and then flattened into rint (Magic's `flatten`), so that the resistor implant (URPM) is
+drawn round the whole array.
 
-Why 41 segments of 66.18 um and not 20 of 135.6 um (the first cut, also SIGNOFF PASS): an
-even count puts a and b at the same end of the serpentine, 16 um apart, so that in the macro
-either the multiplexer sat beside vg's column or vg ran the resistor's length. With an odd
-count a and b are at opposite ends, and the cell is 36.8 x 74.5 um instead of 17.7 x 141.3:
-laid on its side between the multiplexer (west) and vg's column (east) in the gap between the
-core and cint. The body's total length is the same (41 x 66.1208 um against 20 x 135.5408;
-leff = l - 0.0592), so R moves only by the added heads (41 x 2 x 112 Ohm, +0.02 %); rint_tc's
-Rbody follows (41 bodies). ngspice runs one behavioural body per segment: 41 in place of 20.
+21 devices (and the two dummies), not 41: each segment is one behavioural body in ngspice, and
+a conversion bench cost 50 % more with 41 (notes/fail-ci-cpu-rint-segments.md). The body's
+total length is the schematic's 2709.4 um of leff (63.96 + 20 x 132.27), 0.05 % under the
+first cut's, and rint_tc's Rbody follows.
 
-Results (`signoff run signoff/rint.toml -j 3 --out build/so_rint`, 2026-12-26): SIGNOFF PASS;
-DRC clean in the kit's KLayout deck and Magic's full rules; LVS matches (the two dummies are
-extracted as resistors shorted on vss, which the match drops); rint.area_um2 = 2737.9.
-rint_resistance 19.900 / 27.179 / 14.137 MOhm at tt / ss_cold / ff_hot; rint_value's
-coefficients +17.78 / -17.63 % at tt and noise ratio 1.001, as on the schematic: rint_tc's
-restoring elements act on the extracted cell as on the schematic.
+## Traps met and fixes
+1. The first cut (20 bars of 135.6 um, a and b at the same end 16 um apart) signed off, but in
+   the macro either the multiplexer sat beside vg's column or vg ran the resistor's length.
+   The second (41 bars of 66.18 um, an odd count) put a and b at opposite ends of a cell that
+   fits the gap beside the multiplexer, and signed off, but cost 50 % more CPU in every
+   conversion (the note above).
+2. The generator's `dummy` parameter draws nothing for poly resistors: the dummies are legs of
+   their own.
+3. U's placed side by side as cells left a 0.08 um notch in the URPM implant beside every bend
+   and a 0.26 um tab below it (urpm.1a width 1.27 um, urpm.2 spacing 0.84 um, in the kit's
+   KLayout deck): Magic draws URPM round each cell's resistor and closes its gaps within the
+   cell only. At a U pitch of 2.1 um (outlines abutting) the slivers remained. Fix: the legs
+   flattened into rint.
+
+## Results
+`signoff run signoff/rint.toml -j 3 --out build/so_rint` (2026-12-26, after the change to 21
+devices): SIGNOFF PASS; DRC clean in the kit's KLayout deck and Magic's full rules; LVS
+matches (the two dummies are extracted as resistors shorted on vss, which the match drops);
+36.8 x 72.8 um. rint_resistance 19.884 / 27.156 / 14.126 MOhm at tt / ss_cold / ff_hot;
+rint_value's coefficients +17.78 / -17.63 % at tt and noise ratio 1.000: rint_tc's restoring
+elements act on the extracted cell as on the schematic. One conversion at 0.75 V with every
+cell extracted: 131 s of CPU at tt.
