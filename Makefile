@@ -70,7 +70,7 @@ flow:
 # for the leaves), the macro (signoff/macro.toml), then the converter with every drawn cell
 # extracted (signoff/rapdual.toml).
 PYTHON ?= python3
-test: build/rapdual_cosim $(CELLS_GDS) build/rapdual_macro.gds
+test: build/rapdual_cosim $(CELLS_GDS) build/rapdual_macro.gds build/rapdual_macro.lef
 	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'; echo
 	@rc=0; $(PYTHON) -m pytest -q -rxX tests || rc=1; \
 	for c in core $(LEAVES) macro; do $(SIGNOFF) run signoff/$$c.toml || rc=1; done; \
