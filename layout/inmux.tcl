@@ -21,21 +21,6 @@ source layout/util.tcl
 random seed 1
 drc off
 
-# one generator cell: {cellname gate_centre_y}. util.tcl's gen measures the gate on the layers
-# nfet and pfet only; the lvt devices are drawn as nfetlvt and pfetlvt.
-proc inmux_gen {device args} {
-    set parent [cellname list window]
-    set g [magic::gencell_makecell sky130::$device {*}$args]
-    load $g
-    box values -1000um -1000um 1000um 1000um
-    set t [expr {[string match *nfet* $device] ? "nfet" : "pfet"}]
-    if {[string match *_lvt $device]} { append t lvt }
-    select area $t
-    set b [select bbox]
-    select clear
-    load $parent
-    return [list $g [expr {([lindex $b 1] + [lindex $b 3]) / 2.0 * 0.005}]]
-}
 # a metal2 track at level y over x1 .. x2 (ends covering the vias there)
 proc inmux_trk {y x1 x2} { hwire m2 $y [expr {min($x1,$x2)-0.18}] [expr {max($x1,$x2)+0.18}] 0.3 }
 # an NMOS strip (centre x) from the diffusion (bottom at yb) down to level lv, with via1;
@@ -85,15 +70,15 @@ proc inmux_draw {} {
     set xmax [expr {$xRR + 0.8}]
 
     # generator cells
-    set uin  [inmux_gen sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
-    set uip  [inmux_gen sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1]
-    set unn  [inmux_gen sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0]
-    set unp  [inmux_gen sky130_fd_pr__pfet_01v8 w 1.26 l 0.5 nf 1 guard 0 topc 0 botc 1]
-    set usn  [inmux_gen sky130_fd_pr__nfet_01v8 w 2 l 0.35 nf 1 guard 0 topc 1 botc 0]
-    set usp  [inmux_gen sky130_fd_pr__pfet_01v8 w 4 l 0.35 nf 1 guard 0 topc 0 botc 1]
-    set usnl [inmux_gen sky130_fd_pr__nfet_01v8_lvt w 2 l 0.35 nf 1 guard 0 topc 1 botc 0]
-    set uspl [inmux_gen sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 1 guard 0 topc 0 botc 1]
-    set usp4 [inmux_gen sky130_fd_pr__pfet_01v8 w 4 l 0.35 nf 4 guard 0 topc 0 botc 1]
+    set uin  [gen sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
+    set uip  [gen sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1]
+    set unn  [gen sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0]
+    set unp  [gen sky130_fd_pr__pfet_01v8 w 1.26 l 0.5 nf 1 guard 0 topc 0 botc 1]
+    set usn  [gen sky130_fd_pr__nfet_01v8 w 2 l 0.35 nf 1 guard 0 topc 1 botc 0]
+    set usp  [gen sky130_fd_pr__pfet_01v8 w 4 l 0.35 nf 1 guard 0 topc 0 botc 1]
+    set usnl [gen sky130_fd_pr__nfet_01v8_lvt w 2 l 0.35 nf 1 guard 0 topc 1 botc 0]
+    set uspl [gen sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 1 guard 0 topc 0 botc 1]
+    set usp4 [gen sky130_fd_pr__pfet_01v8 w 4 l 0.35 nf 4 guard 0 topc 0 botc 1]
 
     # ---- logic: per channel six columns A (input inverter), B C D (NOR3: NMOS in parallel,
     # PMOS in series B -> C -> D from vdd), E (PMOS gate driver), F (NMOS gate driver).

@@ -20,22 +20,6 @@ source layout/util.tcl
 random seed 1   ;# repeatable GDS
 drc off         ;# checked after the run, on the GDS
 
-# One generator cell: returns {cellname gate_centre_y} (the gate layer of an lvt device is
-# nfetlvt / pfetlvt, which util.tcl's gen does not look for)
-proc rstsw_gen {device args} {
-    set parent [cellname list window]
-    set g [magic::gencell_makecell sky130::$device {*}$args]
-    load $g
-    box values -1000um -1000um 1000um 1000um
-    set t [expr {[string match *nfet* $device] ? "nfet" : "pfet"}]
-    if {[string match *lvt* $device]} { append t lvt }
-    select area $t
-    set b [select bbox]
-    select clear
-    load $parent
-    return [list $g [expr {([lindex $b 1] + [lindex $b 3]) / 2.0 * 0.005}]]
-}
-
 # A poly contact (licon, li, mcon, metal1) centred at (x, y) on a poly head
 proc rstsw_pc {x y} {
     rect poly     [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
@@ -92,10 +76,10 @@ proc rstsw_draw {} {
     set yvia 5.9                  ;# vg's and out's vias on the PMOS strips
 
     # ---- devices
-    set tn [rstsw_gen sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1 guard 0 topc 0 botc 1]
-    set tp [rstsw_gen sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 1 guard 0 topc 1 botc 0]
-    set in [rstsw_gen sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 0]
-    set ip [rstsw_gen sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 0]
+    set tn [gen sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1 guard 0 topc 0 botc 1]
+    set tp [gen sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 1 guard 0 topc 1 botc 0]
+    set in [gen sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 0]
+    set ip [gen sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 0]
     dev XS1n $tn $g1 $yN
     dev XS1p $tp $g1 $yP
     dev XS2n $tn $g2 $yN

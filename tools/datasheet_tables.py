@@ -373,18 +373,16 @@ def macro_table(macro_dir, lef):
     if os.path.exists(lef):
         m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", open(lef).read())
         size = f"{float(m.group(1)):.1f} x {float(m.group(2)):.1f} um" if m else "unread"
-    vg = {}
-    for log in glob.glob(os.path.join(macro_dir, "spec", "vg_caps", "*", "command.log")):
-        for line in open(log):
-            m = re.match(r"^(vg_\w+_ff) = (\S+)", line)
-            if m:
-                vg[m.group(1)] = m.group(2)
-    conv = {}
-    for log in glob.glob(os.path.join(macro_dir, "spec", "macro_convert", "*", "run.log")):
-        for line in open(log):
-            m = re.match(r"^(code|n2|pre_rd|power_uw|code_err_lsb) = (\S+)", line)
-            if m:
-                conv[m.group(1)] = m.group(2)
+    def printed(bench, log, names):
+        out = {}
+        for path in glob.glob(os.path.join(macro_dir, "spec", bench, "*", log)):
+            for line in open(path):
+                m = re.match(rf"^({names}) = (\S+)", line)
+                if m:
+                    out[m.group(1)] = m.group(2)
+        return out
+    vg = printed("vg_caps", "command.log", r"vg_\w+_ff")
+    conv = printed("macro_convert", "run.log", "code|n2|pre_rd|power_uw|code_err_lsb")
     def g(d, k):
         return fmt(d[k]) if k in d else "not run"
     lines = ["| Figure | Value |", "|---|---|",
