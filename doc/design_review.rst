@@ -1,13 +1,13 @@
 Design review of Rapdual
 ========================
 
-The findings of the design reviews (Rapdual design review: "Design review of the plan",
-"Review of the first converter", "Review of the finished converter", "Review of the plan's
-additions"), R1 to R29, and the idle case raised against the sequence. Severity: **high**, a
-locked row or the product fails on some legal part or corner; **medium**, an own budget,
-margin or silicon yield fails, or a report misleads about one; **low**, the plan or a
-document only. Figures are from the CI run named in the README (``.ci/run`` on a clean clone)
-unless the row names another run.
+The findings of the design reviews (Rapdual design review: "Design review of the plan", "Review
+of the first converter", "Review of the finished converter", "Review of the plan's additions",
+"Review of the silicon-accuracy work as landed"), R1 to R29, R37, and the idle case raised
+against the sequence. Severity: **high**, a locked row or the product fails on some legal part
+or corner; **medium**, an own budget, margin or silicon yield fails, or a report misleads about
+one; **low**, the plan or a document only. Figures are from the CI run named in the README
+(``.ci/run`` on a clean clone) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -57,12 +57,12 @@ unless the row names another run.
      - Switches can starve at ss_cold in mid-supply
      - medium
      - Switches may use lvt devices, sized for Ron at their real current
-     - sw_ron (rows inmux_ron, rstsw_ron): multiplexer 4.11 kOhm worst (ss_cold), reset switch 11.24 kOhm (sf_cold), limits 20 kOhm
+     - sw_ron, rstsw_leak (rows inmux_ron, rstsw_ron), each switch drawn and extracted: multiplexer 4.11 kOhm worst (ss_cold), reset switch 11.24 kOhm (sf_cold), limits 20 kOhm
    * - R9
      - ngspice drops rint's temperature coefficient: RC spans 375..915 us on silicon, not 451..774
      - high
      - rint restores the kit's tc1, tc2 as a conductance across the string; the lock pairs ss_cold with res/cap high and ff_hot with low
-     - rc_value (rows rint_tempco_cold, rint_tempco_hot, rint_noise): +16.8..+18.8 % at -40 C, -16.4..-18.8 % at 105 C, noise ratio 1.000..1.001; rc_time_constant pending with its analysis
+     - rint_value (rows rint_tempco_cold, rint_tempco_hot, rint_noise), rint drawn and extracted: +16.8..+18.8 % at -40 C, -16.4..-18.8 % at 105 C, noise ratio 1.000; rc_time_constant pending with three recorded attempts (378.5..921.7 us)
    * - R10
      - PRE_RD reaches the timeout at RC 915 us with the first cut's offsets
      - high
@@ -72,12 +72,12 @@ unless the row names another run.
      - Op-amp pair in triode at sf: gain 55.9 dB against 66 dB
      - high
      - sf_cold locked; pair Vds >= 0.10 V there (own row)
-     - opamp_ac, opamp_ol at sf_cold (rows open_loop_gain, opamp_pair_vds): gain 92.9 dB, pair Vds 0.161 V (row 0.10 V), phase margin 73.6 deg extracted
+     - opamp_ac, opamp_ol at sf_cold (rows open_loop_gain, opamp_pair_vds): gain 92.9 dB, pair Vds 0.161 V (row 0.10 V), phase margin 72.4 deg, core and cint extracted
    * - R12
      - Swing at the lowest RC: the run-up peaks at 1.51 V (1.55 V at overrange), above the 1.50 V range
      - high
      - Op-amp and comparator hold to 1.52 V at 1.7 V, 105 C; ff_hot_low locked
-     - convert at vin 0 (row out_peak): 1.5076 V at ff_hot_low (row 1.52 V); opamp_ol swing to 1.605 V at ff_hot_low; cmp_tran decides at 1.52 V and 1.05 V
+     - convert at vin 0 (row out_peak): 1.5041 V at ff_hot_low (row 1.52 V); opamp_ol swing to 1.605 V at ff_hot_low; cmp_tran decides at 1.52 V and 1.05 V
    * - R13
      - Benches drove vin from an ideal source; the specification allows 10 kOhm
      - medium
@@ -102,12 +102,12 @@ unless the row names another run.
      - Decision noise 0.42..0.72 LSB rms, unbudgeted: at ss_cold a single 0.75 V conversion is two codes off 5 % of the time
      - medium
      - First-order filter between out and the comparator (cmpfilt: 0.75 MOhm res_high_po, 1.82 pF MIM, tau 1.24..1.95 us), drawn in the core; own row decision_noise at most 0.4 LSB
-     - model (row decision_noise, an estimate): 0.334 LSB rms at ss_cold, 0.192..0.259 elsewhere (0.42..0.72 before the filter); cmp_noise (row cmp_noise): 111.4 uV at ss_cold (row 130 uV; 132 tt, 154 ff_hot); cmp_kick: the StrongARM's kick on outf settles to 31..70 uV by the next decision, the same at both trips (note "The comparator's input filter")
+     - model (row decision_noise, an estimate): 0.336 LSB rms at ss_cold, 0.194..0.261 elsewhere (0.42..0.72 before the filter); cmp_noise (row cmp_noise): 111.4 uV at ss_cold (row 130 uV; 132 tt, 154 ff_hot); cmp_kick: the StrongARM's kick on outf settles to 31..70 uV by the next decision, the same at both trips (note "The comparator's input filter")
    * - R18
      - The op-amp's random offset against the +-2 LSB rows: 2.4 counts at 0.25 V at 3 sigma, 4.9 at the specification's 7 mV
      - medium
      - Digital zero trim: cal pin, 8 test-mode conversions, code_trim; code stays untrimmed for the rows
-     - model's draws (rows trim_000, trim_025, trim_075): 99.25..99.98 % within +-1 LSB at 0, 0.25 and 0.75 V at the five corners (untrimmed 88.5..98.4 %); production trim 99.58..100 % at ss_cold and ff_hot; make trim on transistors (note "Zero trim on transistors")
+     - model's draws (rows trim_000, trim_025, trim_075): 98.975..100 % within +-1 LSB at 0, 0.25 and 0.75 V at the five corners (untrimmed 88.3..98.5 %), trim_000 at ss_cold under its 99 % and pending (note "trim_000 at ss_cold"); production trim 99.40..100 % at ss_cold and ff_hot; make trim on transistors (note "Zero trim on transistors")
    * - R19
      - The tester's +-1-count windows about a noiseless result reject 12..36 % of good parts
      - medium
@@ -117,7 +117,7 @@ unless the row names another run.
      - model_agreement cannot see a model error under about 2 counts
      - medium
      - Own rows: both trips as fractional counts within 0.2 count, out - vg at the end of RUN_UP within 0.1 count
-     - model (rows model_trip_pre_rd, model_trip_run_down, model_runup_vx): trips -0.010..-0.014 count, out - vg 0.028..0.052 count, at the five corners
+     - model (rows model_trip_pre_rd, model_trip_run_down, model_runup_vx), every cell extracted: trips -0.010..-0.014 count, out - vg -0.049..-0.032 count, at the five corners
    * - R21
      - The INL/DNL report picked one signed worst, so a missing code could read as a wide one
      - medium
@@ -140,9 +140,9 @@ unless the row names another run.
      - -
    * - R25
      - A drawn rint would drop its restored coefficient where rint is instanced alone
-     - high (when rint is drawn)
-     - Not yet applicable: rint is not drawn in this release; the fix (a schematic parent rint_tc) comes with rint's layout
-     - rc_value (rows rint_tempco_cold, rint_tempco_hot) on the schematic, as in R9
+     - high
+     - The coefficient's conductance and the noise source moved to a schematic parent, rint_tc (netlist/rint_tc.spice), which rapdual.spice, rc_value, rint_value, convert, trim, cmp_kick and every deck of the model bench include; the drawn rint is extracted in its place
+     - rint_value with rint drawn and extracted (rows rint_tempco_cold, rint_tempco_hot, rint_noise): +16.8 to +18.8 %, -16.4 to -18.8 %, noise ratio 1.000; model (rows model_runup_vx, model_trip_*): out - vg at the end of RUN_UP within 0.049 count of the transistors' at every corner (RC 378.5 to 921.7 us)
    * - R26
      - A calibration at power-up would hold off the first conversion for 4 ms
      - medium
@@ -163,6 +163,11 @@ unless the row names another run.
      - medium
      - Comparator budget 0.13 mV at ss_cold (own row cmp_noise); the filter's kT/C counted
      - cmp_noise (row cmp_noise): 111.4 uV at ss_cold (row 130 uV; 132 tt, 154 ff_hot)
+   * - R37
+     - The layout picture named no block and had no scale
+     - low
+     - layout/png.py names every block of a drawn cell at its centre and draws a scale bar: the core's and the macro's pictures
+     - make doc/core-layout.png doc/macro-layout.png
    * - Idle
      - No state between conversions: the integrator runs to the rail while waiting, and the first conversion after a long wait times out in PRE_RD
      - high

@@ -17,10 +17,10 @@ come from different runs, make each with --only and its own --describe. Read:
             -> doc/transfer-inl-dnl.png
   wave      spec/convert/tt_[tm_0.0_]vin_0.75/convert_wave.txt (time, out, vg, cmp, sel_in,
             sel_ref, rst_int), written by benches/convert.sp: the integrator over one
-            conversion at tt, core extracted, logic in d_cosim -> doc/integrator-tt.png
+            conversion at tt, every cell extracted, logic in d_cosim -> doc/integrator-tt.png
   loop      spec/opamp_ac/<corner>/opamp_ac_loop.txt (frequency, |T| dB, phase of T deg,
             closed-loop dB), written by benches/opamp_ac.sp: the follower's loop gain and
-            phase, core extracted -> doc/opamp-loop.png
+            phase, core and cint extracted -> doc/opamp-loop.png
 Each plot's caption names its run (--describe, and the run folder's date). A missing or
 unreadable input file stops the script with its name; nothing is plotted from less, and no
 figure is made up.
@@ -200,7 +200,7 @@ def plot_wave(run, describe, vin, out):
     ax.set_ylim(lo - 0.06 * (hi - lo) - 0.02, hi + 0.25 * (hi - lo))
     ax.set_xlim(tu[0], tu[-1])
     ax.set_ylabel("voltage (V)")
-    ax.set_title(f"Integrator over one conversion at vin = {vin} V, tt, core extracted, "
+    ax.set_title(f"Integrator over one conversion at vin = {vin} V, tt, every cell extracted, "
                  "logic in d_cosim", fontsize=9)
     ax.legend(fontsize=7, loc="lower center", ncol=3)
     ax.grid(alpha=0.3)
@@ -209,7 +209,7 @@ def plot_wave(run, describe, vin, out):
     ab.set_xlabel("time (us)")
     ab.grid(alpha=0.3)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    caption(fig, src, describe, "Transistors, core extracted (bench convert)")
+    caption(fig, src, describe, "Transistors, every cell extracted (bench convert)")
     save(fig, out)
 
 
@@ -239,12 +239,12 @@ def plot_loop(run, describe, corners, out):
     ap.set_ylabel("phase of T (deg)")
     ap.set_xlabel("frequency (Hz)")
     am.set_title("Op-amp follower loop gain T, loaded by the comparator and cint's "
-                 "bottom plate, core extracted", fontsize=9)
+                 "bottom plate, core and cint extracted", fontsize=9)
     am.legend(fontsize=7)
     for a in (am, ap):
         a.grid(alpha=0.3, which="both")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    caption(fig, src, describe, "Core extracted (bench opamp_ac)")
+    caption(fig, src, describe, "Core and cint extracted (bench opamp_ac)")
     save(fig, out)
 
 

@@ -272,7 +272,7 @@ def power_table(cfg, vals, runs):
     pa = first(vals, "power", c)
     pa_t = f"{pa:.2f}" if pa is not None else "not run"
     lines.append(f"| analog part, converting 0.75 V (blocks, switches, rint, cint) | convert.power_uw "
-                 f"| core extracted, rest schematic | | {pa_t} |")
+                 f"| {netlist_kind('convert', cfg)} | | {pa_t} |")
     pl, src = logic_power(cfg, vals, runs)
     pl_t = f"{pl:.2f}" if pl is not None else "not run"
     lines.append(f"| conversion control (logic) | flow.power_uw ({src}) | logic (routed) | | {pl_t} |")

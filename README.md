@@ -50,90 +50,88 @@ the register as it was. `code` stays the untrimmed code that the specification's
 
 ## Results
 
-Verdicts of the CI run below: the drawn core, **SIGNOFF PASS** (`signoff/core.toml`: DRC clean
-in the kit's KLayout deck and Magic's full rules, LVS match of 147 devices and 7 ports with the
-comparator's input filter drawn, the core's supply 2.69 to 5.01 uA over the five corners
-against 8 uA, the planted layout fault caught); the converter, **SIGNOFF OPEN** (not signed
-off): every locked row is met at the five locked corners, every own row but one is met, the
-four planted faults of the converter's configuration are caught (with the core's, five), and
-what failed is the one row on `signoff/pending`, the project's own RC-range row (missed, with
-its analysis). The model's and the INL/DNL code's tests: 45 passed.
+Verdicts of the CI run below. Each drawn cell alone, **SIGNOFF PASS**: the core
+(`signoff/core.toml`: DRC clean in the kit's KLayout deck and Magic's full rules, LVS of 147
+devices and 7 ports, the core's supply 2.69 to 5.01 uA over the five corners against 8 uA, the
+planted layout fault caught), the input multiplexer (42 devices; Ron 4.11 kOhm worst against
+20, break-before-make 0.42 ns, errors at rfar within 0.23 mV), the reset switch (10 devices;
+2.74 pA into vg at ff_hot_low against 25, Ron 11.2 kOhm; its planted fault caught), rint
+(21 devices; 14.13 to 27.16 MOhm over the corners with its coefficient restored) and cint
+(18 units; 26.79 to 33.94 pF). The macro, **SIGNOFF PASS** (`signoff/macro.toml`: DRC, LVS of
+the whole, 238 devices and 11 ports, its LEF, vg's coupling to switching nets 0.13 fF against
+1 fF, 0.75 V converting to 192 on the extracted macro at tt, the planted open caught). The
+converter, **SIGNOFF OPEN** (not signed off): every locked row is met at the five locked corners
+with every cell extracted, the four planted faults of its configuration are caught, and what
+failed are the two rows on `signoff/pending`, both the project's own: the RC range (missed,
+with three recorded attempts and their analysis) and trim_000 at ss_cold (98.975 % of the
+model's draws against 99 %, a fixed-seed draw at the row's edge: note "trim_000 at ss_cold").
+The model's and the INL/DNL code's tests: 45 passed.
 
-How to read the table. Rows marked "core extracted" (opamp_ac, bias_startup, convert,
-cmp_noise) and the model's rows simulate Magic's extraction of the drawn core (capacitance
-only); their status reads "met on the schematic" where the same decks also hold cells that are
-not drawn (cint, rint, the multiplexer and the reset switch). The block rows (bias_op,
-opamp_ol, opamp_offset, cmp_tran, cmp_offset) simulate each block's schematic alone. The
-model's rows take every parameter from that corner's transistors (bench `model`).
+How to read the table. "met" is a row judged on transistors in which every drawn cell is
+Magic's extraction (capacitance only): opamp_ac, bias_startup, convert and cmp_noise hold the
+extracted core, and convert, sw_ron, rstsw_leak, rc_value and rint_value the extracted leaves.
+"met on the schematic" is a row whose bench simulates schematics too: the block rows (bias_op,
+opamp_ol, opamp_offset, cmp_tran, cmp_offset simulate each block's schematic alone) and the
+model's rows, whose bench takes every parameter from that corner's transistors with every cell
+extracted, and the offsets' spreads from the blocks' schematics with mismatch on.
 
 Silicon accuracy (the model bench at each corner; the figures that a noiseless, mismatch-free
-transient cannot show come from the model's draws with that corner's parameters, and say so).
-The comparator now decides on `outf`, behind a first-order filter (0.75 MOhm res_high_po,
-1.82 pF MIM, tau 1.24 to 1.95 us): decision noise 0.19 to 0.33 LSB rms (an estimate from
-.noise, row 0.4; 0.42 to 0.72 before the filter), the comparator's own 111 uV at ss_cold (row
-130 uV). PRE_RD at 3 sigma of the op-amp's and the comparator's offsets, with the filter's
-lag: 61 to 68 clocks (row 71, timeout 73), which tightens the op-amp's own offset budget to
-5.2 mV (3.60 mV measured, ff_hot). With the digital zero trim (same-corner calibration),
-99.25 to 99.98 % of the model's parts read within ±1 LSB at 0, 0.25 and 0.75 V (row 99 %;
-untrimmed 88.5 to 98.4 %); a trim taken at tt holds 99.58 to 100 % at ss_cold and ff_hot (a
-figure with no row). The tester's windows, drawn from the spreads, reject at most 2 of 4000
-good parts a corner in the model's draws and every part with an op-amp offset of ±10 or ±14 mV.
-The model agrees with the transistors finer than the code: both trips within 0.015 count,
-out − vg at the end of RUN_UP within 0.052 count; no missing code, INL −0.003 to 0.019 LSB.
+transient cannot show come from the model's draws with that corner's parameters, and say so):
+decision noise 0.19 to 0.34 LSB rms (an estimate from .noise, row 0.4); PRE_RD at 3 sigma of the
+offsets, with the filter's lag, 61 to 68 clocks (row 71, timeout 73). With the digital zero trim
+(same-corner calibration) 98.975 to 100 % of the model's parts read within ±1 LSB at 0, 0.25
+and 0.75 V (row 99 %; the one share under it is trim_000 at ss_cold, pending). The model agrees
+with the transistors finer than the code: both trips within 0.015 count, out − vg at the end
+of RUN_UP within 0.049 count, the code equal at 0.75 V at every corner; no missing code, INL
+−0.003 to 0.019 LSB.
 
 The logic (63 flip-flops, the trim's 29 behind the kit's clock gate) routes with 0 violations,
 97.9 ns of setup and 0.105 ns of hold slack at the kit's slow and fast corners with a 5 %
-derate, and draws 2.74 uW at tt: with the analog part's 6.59 uW, 9.32 uW for the whole
-converter against 25 uW. Thinnest margins: the model's code at 0.75 V and tt is one above the
-transistors' (193 against 192, row ±1), since both run-downs cross within 0.03 count of a
-clock edge (the finer rows agree to 0.014 count); the trimmed share at ss_cold, 99.25 %
-against 99 %; the peak integrator output, 1.5076 V at ff_hot_low against 1.52 V; the logic's
-hold slack, 0.105 ns. At 0.25 V and tt the code is 65 (+1 LSB, row ±2): the filter's lag moved
-the PRE_RD residue. RC spans 374.9 us (ff_hot) to 915.0 us (ss_cold) with rint's temperature
-coefficient restored, outside the own row's 454..769 us: that row is pending with its analysis,
-and the sequence is held at both ends by the rows out_peak, pre_rd_mismatch (PRE_RD 56..63
-clocks over 8 mismatch samples at ss_cold) and pre_rd_3sigma. The design review's findings,
-R1 to R29 and the idle case, with severity, fix and the run that answers each:
-`doc/design_review.rst`; corners the lock leaves out: `notes/crossings.md`. The datasheet
-(`doc/datasheet.md`) has these results per corner, the power per block and the plots.
+derate, and draws 2.74 uW at tt: with the analog part's 6.59 uW, 9.33 uW for the whole
+converter against 25 uW. Thinnest margins: trim_000 and trim_025 at ss_cold (98.975 and 99.025 %
+against 99 %); the peak integrator output, 1.5041 V at ff_hot_low against 1.52 V; the logic's
+hold slack, 0.105 ns. At 0.25 V and tt the code is 65 (+1 LSB, row ±2). RC spans 378.5 us
+(ff_hot) to 921.7 us (ss_cold) with rint's coefficient restored and cint extracted, outside the
+own row's 454..769 us: that row is pending with three recorded attempts (note
+"rc_time_constant: three attempts"), and the sequence is held at both ends by the rows
+out_peak, pre_rd_mismatch (PRE_RD 56 to 63 clocks over 8 mismatch samples at ss_cold) and
+pre_rd_3sigma. The design review's findings, R1 to R29, R37 and the idle case, with severity,
+fix and the run that answers each: `doc/design_review.rst`; corners the lock leaves out:
+`notes/crossings.md`. The datasheet (`doc/datasheet.md`) has these results per corner, the
+power per block, the plots, the macro's figures and its pins.
 
 Times (benchmarks, not timed tests):
-- one `convert` run at tt with the extracted core, one ngspice thread: 2 min 52 s (`make
-  convert VIN=0.25`, 2026-12-25, machine shared with other runs; 2 min 14 s on an idle machine
-  before the trim logic and the filter).
-- the model bench at one corner: 5.1 to 6.3 CPU-minutes (`signoff sim signoff/rapdual.toml
-  model --corner C` at each corner, 2026-12-25; 100 op-amp and 30 comparator mismatch decks
-  and the decision-noise decks are in it).
-- `make tester TESTER_JOBS=5` (five calibrations and ten conversions, the five corners at
-  once): 2011 s (2026-12-25 20:35 UTC, machine otherwise idle).
-- `make trim` (three mismatch samples at tt, two at a time): 62.6 min, 30 to 32 min a sample
-  (2026-12-25 19:08 to 20:11 UTC, machine shared).
-- the whole CI (`.ci/run` on a clean clone, empty HOME, 8 cores): 21 min 17 s and 134.5
-  CPU-minutes (user + sys, as `.ci/run` prints it; limit 160), the run of 2026-12-25 21:11 UTC
-  that made the table below. A run at 19:57 UTC on the same circuits took 173.7 CPU-minutes,
-  over the limit, while the planted reset-switch fault was still judged on the model bench
-  (five more model runs); it is now judged on the short `rstsw_leak` bench, which catches it
-  at 2152 pA against 25 pA.
+- one `convert` run at 0.75 V with every cell extracted, one ngspice thread: 131 s of CPU at
+  tt, 132 s at ss_cold (`signoff sim signoff/rapdual.toml convert --at vin=0.75 --at tm=0`,
+  2026-12-26); `make convert VIN=0.25`: 3 min 11 s (2026-12-26, code 65, N2 223).
+- the model bench at one corner: 8 CPU-minutes at ss_cold (`signoff sim signoff/rapdual.toml
+  model --corner ss_cold`, 2026-12-26, before rint took its 21 devices; 100 op-amp and 30
+  comparator mismatch decks, the decision-noise decks and a transistor conversion are in it).
+- `make tester` and `make trim`: see the datasheet's production test (run on the release
+  before the leaves were drawn; not part of CI).
+- the whole CI: see the table's heading; limit 160 CPU-minutes (user + sys, as `.ci/run` prints
+  it). A first run with every cell drawn took 182.0 CPU-minutes, over the limit, while rint
+  had 41 segments (note "CI: 182 CPU-minutes against 160 with rint drawn as 41 segments").
 
 <!-- RESULTS-TABLE begin -->
 <!-- generated by tools/readme_table.py from the run's build/signoff/rapdual/spec/table.md; do not edit -->
-From `.ci/run` (which runs `make test`: the model's and the INL/DNL code's tests, `signoff run signoff/core.toml`, then `signoff run signoff/rapdual.toml`) on a clean clone of commit c4282b1 with an empty HOME, 2026-12-25, started 21:11 UTC, 21 min 17 s, CPU (user + sys) 134.5 min.
+From `.ci/run` (which runs `make test`: the model's and the INL/DNL code's tests, `signoff run` of `signoff/core.toml`, `inmux.toml`, `rstsw.toml`, `rint.toml`, `cint.toml`, `macro.toml`, then `signoff/rapdual.toml`) on a clean clone of commit 9301a21 with an empty HOME, 2026-12-26, started 02:36 UTC, 24 min 5 s, CPU (user + sys) 138.4 min (limit 160).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| op-amp open-loop DC gain, core extracted | at least 66 | 92.877 | dB | sf_cold | 92.877 | 99.407 | met on the schematic |
-| follower loop, loaded by the comparator and the integrating capacitor's bottom plate, core extracted | at least 60 | 73.634 | deg | sf_cold | 73.634 | 83.632 | met on the schematic |
-| closed-loop follower peaking, core extracted | at most 0.5 | 0.010251 | dB | sf_cold | 0 | 0.010251 | met on the schematic (stretch) |
+| op-amp open-loop DC gain, core extracted | at least 66 | 92.877 | dB | sf_cold | 92.877 | 99.407 | met |
+| follower loop, loaded by the comparator and the integrating capacitor's bottom plate, core extracted | at least 60 | 72.368 | deg | sf_cold | 72.368 | 82.722 | met |
+| closed-loop follower peaking, core extracted | at most 0.5 | 0.012074 | dB | sf_cold | 0 | 0.012074 | met (stretch) |
 | bias current after a supply ramp from 0 V over its current when forced into its operating state | at least 0.99, at most 1.01 | 1 |  | ss_cold tramp=1u | 1 | 1 | met |
-| code minus 256*vin at 0.75 V, logic in d_cosim, core extracted, before trim | at least -2, at most 2 | 0 | LSB | tt vin=0.75 | 0 | 0 | met on the schematic |
-| code minus 256*vin at 0.25 V, logic in d_cosim, core extracted, before trim | at least -2, at most 2 | 1 | LSB | tt vin=0.25 | 1 | 1 | met on the schematic |
-| start to result at zero input, the longest in-range conversion, 1 MHz clock | at most 550 | 504 | us | ss_cold vin=0.0 | 501 | 504 | met on the schematic |
-| average supply power over one conversion, transistors | at most 25 | 6.5854 | uW | tt vin=0.75 | 6.5854 | 6.5854 | met on the schematic |
+| code minus 256*vin at 0.75 V, logic in d_cosim, core extracted, before trim | at least -2, at most 2 | 0 | LSB | tt vin=0.75 | 0 | 0 | met |
+| code minus 256*vin at 0.25 V, logic in d_cosim, core extracted, before trim | at least -2, at most 2 | 1 | LSB | tt vin=0.25 | 1 | 1 | met |
+| start to result at zero input, the longest in-range conversion, 1 MHz clock | at most 550 | 504 | us | ss_cold vin=0.0 | 501 | 504 | met |
+| average supply power over one conversion, transistors | at most 25 | 6.5873 | uW | tt vin=0.75 | 6.5873 | 6.5873 | met |
 | op-amp input offset, \|mean\| + 3 sigma over fixed-seed mismatch, schematic, before trim | at least -7, at most 7 | -3.3928 | mV | tt, 3sigma of 100 samples | -3.3928 | 3.1402 | met on the schematic |
-| model INL over every code, worst code, parameters from this corner's transistors | at least -1, at most 1 | 0.018528 | LSB | sf_cold | -0.0029975 | 0.018528 | met on the schematic |
-| model DNL over every code, worst code | at least -0.5, at most 0.5 | 0.00029668 | LSB | sf_cold | -0.00022529 | 0.00029668 | met on the schematic |
-| model code minus transistor code at 0.75 V | at least -1, at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| model INL over every code, stretch bound | at least -0.5, at most 0.5 | 0.018528 | LSB | sf_cold | -0.0029975 | 0.018528 | met on the schematic (stretch) |
+| model INL over every code, worst code, parameters from this corner's transistors | at least -1, at most 1 | 0.018608 | LSB | sf_cold | -0.0029957 | 0.018608 | met on the schematic |
+| model DNL over every code, worst code | at least -0.5, at most 0.5 | 0.00029766 | LSB | sf_cold | -0.00022615 | 0.00029766 | met on the schematic |
+| model code minus transistor code at 0.75 V | at least -1, at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| model INL over every code, stretch bound | at least -0.5, at most 0.5 | 0.018608 | LSB | sf_cold | -0.0029957 | 0.018608 | met on the schematic (stretch) |
 | failed checks of the conversion control's self-checking bench, reset test with no unknown output included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed conversion control, slow and fast corners, 5% derate | at least 0 | 97.87 | ns | tt | 97.87 | 97.87 | met |
 | worst hold slack of the routed conversion control, slow and fast corners, 5% derate | at least 0 | 0.1047 | ns | tt | 0.1047 | 0.1047 | met |
@@ -146,36 +144,36 @@ From `.ci/run` (which runs `make test`: the model's and the INL/DNL code's tests
 | smallest op-amp DC gain with out anywhere in 1.05..1.52 V | at least 66 | 82.394 | dB | sf_cold | 82.394 | 93.144 | met on the schematic |
 | op-amp input pair's drain-source voltage (o1 - tail), out at vcm: its headroom out of triode | at least 0.1 | 0.16084 | V | sf_cold | 0.16084 | 0.63078 | met on the schematic |
 | op-amp offset, \|mean\| + 3 sigma, within the 5.2 mV that keeps the model's PRE_RD at 3 sigma (with the comparator's spread and the filter's lag) at 71 clocks at ss_cold | at least -5.2, at most 5.2 | -3.5984 | mV | ff_hot, 3sigma of 100 samples | -3.5984 | 3.3351 | met on the schematic |
-| follower loop phase margin, the design's aim above the 60 deg row | at least 65 | 73.634 | deg | sf_cold | 73.634 | 83.632 | met on the schematic (stretch) |
+| follower loop phase margin, the design's aim above the 60 deg row | at least 65 | 72.368 | deg | sf_cold | 72.368 | 82.722 | met (stretch) |
 | wrong decisions, from +-1 mV to the ends of the integrator's swing (1.05 V, 1.52 V) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | falling clock edge to out, of the half clock (500 ns) the logic leaves it | at most 100 | 3.19 | ns | ss_cold | 1.608 | 3.19 | met on the schematic |
 | comparator average supply current, clocked at 1 MHz | at most 1.5 | 1.2055 | uA | ff_hot | 0.67153 | 1.2055 | met on the schematic |
 | comparator input offset, \|mean\| + 3 sigma over fixed-seed mismatch | at least -5, at most 5 | 2.8166 | mV | ss_cold, 3sigma of 30 samples | -2.5666 | 2.8166 | met on the schematic |
-| input multiplexer on-resistance, worst over 0..1.625 V at the integrating current | at most 20 | 4.1122 | kOhm | ss_cold | 1.6147 | 4.1122 | met on the schematic |
-| reset switch on-resistance at vcm | at most 20 | 11.237 | kOhm | sf_cold | 6.3617 | 11.237 | met on the schematic |
-| smallest gap between one channel off and the next on (negative: overlap) | at least 0 | 0.119 | ns | ff_hot | 0.119 | 0.2922 | met on the schematic |
-| error at rfar in the run-up, vin 0.75 V through 10 kOhm: off-channel leakage and drops (0.5 mV is 0.13 LSB) | at least -0.5, at most 0.5 | 0.23002 | mV | ss_cold | 0.21016 | 0.23002 | met on the schematic |
-| error at rfar in the run-down against vrefp: the off input channel's leakage through the reference switch | at least -0.5, at most 0.5 | -0.13516 | mV | ff_hot_low | -0.13516 | -0.014075 | met on the schematic |
-| open reset switch leakage into the virtual ground, out at 1.05 V and 1.50 V | at most 25 | 2.7422 | pA | ff_hot_low | 0.45096 | 2.7422 | met on the schematic |
-| rint times cint, within the range the sequence is built for | at least 454, at most 769 | 914.98 | us | ss_cold | 374.94 | 914.98 | missed on the schematic |
-| rint from 27 C to -40 C: the kit's res_xhigh_po coefficient, which ngspice drops and rint restores (+16.8..+18.8 % over the res corners) | at least 15, at most 21 | 16.762 | % | sf_cold | 16.762 | 18.793 | met on the schematic |
-| rint from 27 C to 105 C: the kit's res_xhigh_po coefficient, restored (-16.5..-18.8 % over the res corners) | at least -21, at most -15 | -16.448 | % | sf_cold | -18.81 | -16.448 | met on the schematic |
-| rint's noise over a plain resistor's thermal noise (the kit's body alone is noiseless) | at least 0.9, at most 1.1 | 1.0006 |  | sf_cold | 1.0003 | 1.0006 | met on the schematic |
-| raw count in test mode (input tied to ground, vin at 0.5 V ignored), ideally 288 | at least 286, at most 290 | 287 |  | tt tm=1 vin=0.5 | 287 | 287 | met on the schematic |
+| input multiplexer on-resistance, worst over 0..1.625 V at the integrating current | at most 20 | 4.112 | kOhm | ss_cold | 1.6153 | 4.112 | met |
+| reset switch on-resistance at vcm | at most 20 | 11.237 | kOhm | sf_cold | 6.3627 | 11.237 | met |
+| smallest gap between one channel off and the next on (negative: overlap) | at least 0 | 0.4223 | ns | ff_hot | 0.4223 | 1.0647 | met |
+| error at rfar in the run-up, vin 0.75 V through 10 kOhm: off-channel leakage and drops (0.5 mV is 0.13 LSB) | at least -0.5, at most 0.5 | 0.23005 | mV | ss_cold | 0.20993 | 0.23005 | met |
+| error at rfar in the run-down against vrefp: the off input channel's leakage through the reference switch | at least -0.5, at most 0.5 | -0.13573 | mV | ff_hot_low | -0.13573 | -0.014248 | met |
+| open reset switch leakage into the virtual ground, out at 1.05 V and 1.50 V | at most 25 | 2.7422 | pA | ff_hot_low | 0.45096 | 2.7422 | met |
+| rint times cint, within the range the sequence is built for | at least 454, at most 769 | 921.68 | us | ss_cold | 378.47 | 921.68 | missed |
+| rint from 27 C to -40 C: the kit's res_xhigh_po coefficient, which ngspice drops and rint restores (+16.8..+18.8 % over the res corners) | at least 15, at most 21 | 16.763 | % | sf_cold | 16.763 | 18.793 | met |
+| rint from 27 C to 105 C: the kit's res_xhigh_po coefficient, restored (-16.5..-18.8 % over the res corners) | at least -21, at most -15 | -16.449 | % | sf_cold | -18.811 | -16.449 | met |
+| rint's noise over a plain resistor's thermal noise (the kit's body alone is noiseless) | at least 0.9, at most 1.1 | 0.99978 |  | ff_hot | 0.99978 | 1.0001 | met |
+| raw count in test mode (input tied to ground, vin at 0.5 V ignored), ideally 288 | at least 286, at most 290 | 288 |  | tt tm=1 vin=0.5 | 288 | 288 | met |
 | the routed logic's power converting 0.75 V back to back, the logic's share of the power budget | at most 3 | 2.7385 | uW | tt | 2.7385 | 2.7385 | met |
-| PRE_RD clocks at zero input over mismatch, one under the 73-clock timeout | at most 72 | 63 |  | ss_cold vin=0.0 sample 4 | 56 | 63 | met on the schematic |
-| highest integrator output over a zero-input conversion, within the op-amp's swing | at most 1.52 | 1.5076 | V | ff_hot_low vin=0.0 | 1.2825 | 1.5076 | met on the schematic |
-| code at vin = 1.3 V (above vcm and full scale): 255, and no error flag (an error prints no code) | at least 255, at most 255 | 255 |  | tt tm=0 vin=1.3 | 255 | 255 | met on the schematic |
+| PRE_RD clocks at zero input over mismatch, one under the 73-clock timeout | at most 72 | 63 |  | ss_cold vin=0.0 sample 4 | 56 | 63 | met |
+| highest integrator output over a zero-input conversion, within the op-amp's swing | at most 1.52 | 1.5041 | V | ff_hot_low vin=0.0 | 1.2814 | 1.5041 | met |
+| code at vin = 1.3 V (above vcm and full scale): 255, and no error flag (an error prints no code) | at least 255, at most 255 | 255 |  | tt tm=0 vin=1.3 | 255 | 255 | met |
 | comparator's own input-referred noise in the core, an estimate from .noise of the preamp (1 kHz..10 GHz over its gain, clock held high); leaves out the StrongARM's regeneration noise (hand estimate 40..62 uV at tt) | at most 130 | 111.42 | uV | ss_cold | 111.42 | 111.42 | met |
 | the comparator's input filter: its resistor's noise on outf over 4kTR (a noiseless resistor model reads ~0) | at least 0.9, at most 1.1 | 0.99799 |  | sf_cold | 0.99799 | 0.99909 | met |
-| rms noise of a code from its two comparator decisions, an estimate: the comparator's own (cmp_noise) at each, the noise on outf weighed by the two trips' difference, the input current's charge between them, over one count of ramp | at most 0.4 | 0.33363 | LSB | ss_cold | 0.19223 | 0.33363 | met on the schematic |
+| rms noise of a code from its two comparator decisions, an estimate: the comparator's own (cmp_noise) at each, the noise on outf weighed by the two trips' difference, the input current's charge between them, over one count of ramp | at most 0.4 | 0.33617 | LSB | ss_cold | 0.19411 | 0.33617 | met on the schematic |
 | the model's PRE_RD with the filter's lag and Vos - Vcmp moved by 3 sigma of its spread (op-amp over 100 seeds, comparator over 30, schematic, this corner), the longer sign; two clocks from the 73-clock timeout | at most 71 | 68 | clocks | ss_cold | 61 | 68 | met on the schematic |
-| share of the model's draws (4000 parts: offsets from this corner's spreads, decision noise, trim from 8 noisy test-mode conversions) with \|code_trim - 0\| <= 1 at 0 V | at least 99 | 99.25 | % | ss_cold | 99.25 | 99.525 | met on the schematic |
-| as trim_000, \|code_trim - 64\| <= 1 at 0.25 V | at least 99 | 99.25 | % | ss_cold | 99.25 | 99.775 | met on the schematic |
-| as trim_000, \|code_trim - 192\| <= 1 at 0.75 V | at least 99 | 99.575 | % | ss_cold | 99.575 | 99.975 | met on the schematic |
-| PRE_RD's trip as a fractional count (the ramp's crossing of the comparator's trip level between the falling edges around it), model minus transistors, 0.75 V conversion | at least -0.2, at most 0.2 | -0.014308 | count | sf_cold | -0.014308 | -0.0098626 | met on the schematic |
-| RUN_DOWN's trip as a fractional count, model minus transistors, 0.75 V conversion | at least -0.2, at most 0.2 | -0.014485 | count | sf_cold | -0.014485 | -0.010652 | met on the schematic |
-| out - vg at the end of RUN_UP, model minus transistors, in counts of the run-down slope, 0.75 V conversion | at least -0.1, at most 0.1 | 0.05189 | count | ff_hot_low | 0.028389 | 0.05189 | met on the schematic |
+| share of the model's draws (4000 parts: offsets from this corner's spreads, decision noise, trim from 8 noisy test-mode conversions) with \|code_trim - 0\| <= 1 at 0 V | at least 99 | 98.975 | % | ss_cold | 98.975 | 99.575 | missed on the schematic |
+| as trim_000, \|code_trim - 64\| <= 1 at 0.25 V | at least 99 | 99.025 | % | ss_cold | 99.025 | 99.725 | met on the schematic |
+| as trim_000, \|code_trim - 192\| <= 1 at 0.75 V | at least 99 | 99.6 | % | ss_cold | 99.6 | 100 | met on the schematic |
+| PRE_RD's trip as a fractional count (the ramp's crossing of the comparator's trip level between the falling edges around it), model minus transistors, 0.75 V conversion | at least -0.2, at most 0.2 | -0.014396 | count | ss_cold | -0.014396 | -0.0097778 | met on the schematic |
+| RUN_DOWN's trip as a fractional count, model minus transistors, 0.75 V conversion | at least -0.2, at most 0.2 | -0.013975 | count | ss_cold | -0.013975 | -0.010413 | met on the schematic |
+| out - vg at the end of RUN_UP, model minus transistors, in counts of the run-down slope, 0.75 V conversion | at least -0.1, at most 0.1 | -0.04867 | count | sf_cold | -0.04867 | -0.032472 | met on the schematic |
 | codes of no width in the model's sweep (DNL of -1 or less) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- RESULTS-TABLE end -->
 
