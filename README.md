@@ -107,8 +107,10 @@ Times (benchmarks, not timed tests):
 - the model bench at one corner: 8 CPU-minutes at ss_cold (`signoff sim signoff/rapdual.toml
   model --corner ss_cold`, 2026-12-26, before rint took its 21 devices; 100 op-amp and 30
   comparator mismatch decks, the decision-noise decks and a transistor conversion are in it).
-- `make tester` and `make trim`: see the datasheet's production test (run on the release
-  before the leaves were drawn; not part of CI).
+- `make tester TESTER_JOBS=5` (five calibrations and ten conversions, the five corners at once,
+  every cell extracted): 2150 s, 15 of 15 passed (2026-12-26 03:02 UTC, machine otherwise
+  idle); `make trim` (three mismatch samples at tt): 62.6 min on the release of 2026-12-25,
+  before the leaves were drawn, not rerun. Neither is part of CI.
 - the whole CI: see the table's heading; limit 160 CPU-minutes (user + sys, as `.ci/run` prints
   it). A first run with every cell drawn took 182.0 CPU-minutes, over the limit, while rint
   had 41 segments (note "CI: 182 CPU-minutes against 160 with rint drawn as 41 segments").

@@ -323,24 +323,25 @@ table of "Silicon accuracy"). The tester's results and run time go to
 
 ### Production test results
 
-From `make tester TESTER_JOBS=5` (`python3 tester/run_tester.py --jobs 5`), started 2026-12-25
-20:35 UTC on commit 7dc3c34 (its circuits, logic and benches are those of the final CI run; after it
-only documents and two rows of the sign-off's configuration changed), windows of `tester/windows.csv`
-generated from the CI run of 19:57 UTC: 15 points, 15 passed, 0 failed; run time 2011 s with
-the five corners at once (1906 to 2011 s a corner). Transistors, core extracted, logic in
-d_cosim, no mismatch and no noise:
+From `make tester TESTER_JOBS=5` (`python3 tester/run_tester.py --jobs 5`), started 2026-12-26
+03:02 UTC on commit 9b4cbc8 (its circuits, layouts, logic and benches are those of the final
+CI run; the commit after that run changed documents and the tester's windows), windows of
+`tester/windows.csv` generated from the final CI run (02:36 UTC): 15 points, 15 passed, 0
+failed; run time 2150 s with the five corners at once (2019 to 2150 s a corner). Transistors,
+every cell extracted, logic in d_cosim, no mismatch and no noise:
 
 | Corner | zero: cal_n0 (window) | 0.25 V: code → code_trim (window) | 0.75 V: code → code_trim (window) |
 |---|---|---|---|
-| tt | 287 (283.72..291.76) | 65 → 64 (62..66) | 192 → 191 (190..194) |
-| ss_cold | 288 (284.15..291.62) | 64 → 64 | 192 → 192 |
-| ff_hot | 288 (283.66..291.89) | 65 → 65 | 192 → 192 |
-| sf_cold | 288 (284.57..291.42) | 64 → 64 | 192 → 192 |
-| ff_hot_low | 288 (284.30..291.75) | 64 → 64 | 192 → 192 |
+| tt | 288 (284.02..291.61) | 65 → 65 (62..66) | 192 → 192 (190..194) |
+| ss_cold | 288 (284.38..291.51) | 64 → 64 | 192 → 192 |
+| ff_hot | 288 (283.77..291.82) | 65 → 65 | 192 → 192 |
+| sf_cold | 288 (284.44..291.49) | 64 → 64 | 192 → 192 |
+| ff_hot_low | 288 (284.38..291.65) | 64 → 64 | 192 → 192 |
 
-Each corner's 8 calibration counts were equal (noiseless); no step flagged error or overrange.
-At tt N0 = 287 takes 0.54 count off the 0.75 V result (d = (2296 − 2304)(128 + 96)/3328), hence
-191: the count's step that a noiseless calibration cannot dither away (see "Not covered").
+Each corner's 8 calibration counts were equal (288, noiseless), so the trim changed no code; no
+step flagged error or overrange. On the release before the leaves were drawn (2026-12-25) tt's
+counts were 287, and the trim took 0.54 count off the 0.75 V result (191): a noiseless
+calibration keeps its count's step, whichever side of it a part falls (see "Not covered").
 
 ## Layout
 
