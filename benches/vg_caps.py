@@ -6,8 +6,9 @@ A command bench of signoff/macro.toml: reads the extracted rapdual_macro in $SIG
     vg_sub_ff    to vss (the substrate and the grounded rings)
     vg_out_ff    to out (across cint, besides its MIM units)
     vg_clk_ff    to clk, vg_sel_ff to sel_in, sel_gnd and sel_ref, vg_rst_ff to rst_int
-    vg_drv_ff    to the switches' logic: inmux's inner nets (all of them gate logic) and
-                 rstsw's rstb, rsti
+    vg_drv_ff    to the switches' logic and the comparator's: inmux's inner nets (all of them
+                 gate logic), rstsw's rstb, rsti, and every net inside the comparator (its
+                 clock, latch and preamp nodes, counted as switching)
     vg_switching_ff  the sum of clk, sel, rst and drv: every net that steps 0 to vdd
     vg_other_ff  to every other net (the op-amp's own nets, vcm, vdd, the T-switch's middle
                  node), vg_total_ff the sum
@@ -60,7 +61,8 @@ def main():
             sums["out"] += c
         elif other in SWITCHING:
             sums[SWITCHING[other]] += c
-        elif other.startswith("xmux_") or other in ("xrst_rstb", "xrst_rsti"):
+        elif (other.startswith(("xmux_", "xcore_xcmp_"))
+              or other in ("xrst_rstb", "xrst_rsti")):
             sums["drv"] += c
         else:
             sums["other"] += c

@@ -2,7 +2,8 @@
 .subckt rint a b vss
 * res_xhigh_po_0p35 (2 kOhm/sq), body to vss; rint_tc restores what ngspice drops.
 * One straight leg of 64.02 um, then 20 U-shaped segments (two legs of 65.5 um and a bend,
-* extracted as l = 132.33): 2709.4 um of body, 20.00 MOhm at tt; 21 devices, one
+* extracted as l = 132.33): 2709.4 um of body over 0.2712 um at 2 kOhm/sq and 42 heads of
+* 112 Ohm, 19.99 MOhm by hand (19.88 in rint_value at tt); 21 devices, one
 * behavioural body each in ngspice
 XR01 a n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=64.02
 XR02 n1 n2 vss sky130_fd_pr__res_xhigh_po_0p35 l=132.33

@@ -394,7 +394,7 @@ def macro_table(macro_dir, lef):
              f"{g(conv, 'code')}, {g(conv, 'code_err_lsb')} LSB, {g(conv, 'n2')}, {g(conv, 'pre_rd')} |",
              f"| power over that conversion (analog) | {g(conv, 'power_uw')} uW |",
              f"| vg's wiring capacitance to vss, to out | {g(vg, 'vg_sub_ff')} fF, {g(vg, 'vg_out_ff')} fF |",
-             f"| vg's to clk, the selects, rst_int, the switches' logic | {g(vg, 'vg_clk_ff')}, "
+             f"| vg's to clk, the selects, rst_int, the switches' and the comparator's logic | {g(vg, 'vg_clk_ff')}, "
              f"{g(vg, 'vg_sel_ff')}, {g(vg, 'vg_rst_ff')}, {g(vg, 'vg_drv_ff')} fF (row vg_switching_cap: at most 1 fF in all) |",
              f"| vg's to every other net (the op-amp's own, vcm, vdd) | {g(vg, 'vg_other_ff')} fF |"]
     return "\n".join(lines)

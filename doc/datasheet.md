@@ -296,7 +296,7 @@ From the final CI run of 2026-12-26 02:36 UTC (.ci/run on a clean clone of 9301a
 | op-amp | opamp_ol.opamp_supply_ua | schematic, block alone | 1.695 | 3.05 |
 | comparator (clocked at 1 MHz) | cmp_tran.cmp_supply_ua | schematic, block alone | 0.8964 | 1.61 |
 | sum of the three blocks | | | | 6.42 |
-| analog part, converting 0.75 V (blocks, switches, rint, cint) | convert.power_uw | core extracted, rest schematic | | 6.59 |
+| analog part, converting 0.75 V (blocks, switches, rint, cint) | convert.power_uw | core, rint, cint, inmux, rstsw extracted | | 6.59 |
 | conversion control (logic) | flow.power_uw (row logic_power) | logic (routed) | | 2.74 |
 | **whole converter** | convert.power_uw + flow.power_uw | | | **9.33** (limit 25) |
 <!-- DATASHEET-POWER end -->
@@ -367,7 +367,7 @@ From the final CI run of 2026-12-26 02:36 UTC (.ci/run on a clean clone of 9301a
 | 0.75 V at tt on the extracted macro: code, code - 256 vin, N2, PRE_RD | 192, 0 LSB, 96, 59 |
 | power over that conversion (analog) | 6.589 uW |
 | vg's wiring capacitance to vss, to out | 38.88 fF, 246.4 fF |
-| vg's to clk, the selects, rst_int, the switches' logic | 0, 0, 0, 0.1339 fF (row vg_switching_cap: at most 1 fF in all) |
+| vg's to clk, the selects, rst_int, the switches' and the comparator's logic | 0, 0, 0, 0.1339 fF (row vg_switching_cap: at most 1 fF in all) |
 | vg's to every other net (the op-amp's own, vcm, vdd) | 14.18 fF |
 <!-- MACRO-FIGURES end -->
 

@@ -69,19 +69,20 @@ metal5 (a via stack on each pin), over the comparator's loads.
    rails moved 0.1 um north.
 
 ## Results
-`signoff run signoff/macro.toml -j 4 --out build/so_macro` (2026-12-26, before the final CI
-run): SIGNOFF PASS macro: DRC clean in the kit's KLayout deck and Magic's full rules; LVS of
-the whole (core and four leaves) matches; the LEF's three checks pass (size, each pin on its
-own net's metal, all metal under a pin or an obstruction); the planted fault macro_rint_open
-(rint's b left off vg's column) fails LVS as it should. rapdual_macro.area_um2 = 45134.
+From the final CI run (`.ci/run` on a clean clone of 9301a21, 2026-12-26 02:36 UTC; its
+`signoff run signoff/macro.toml`): SIGNOFF PASS macro: DRC clean in the kit's KLayout deck and
+Magic's full rules; LVS of the whole (core and four leaves, 238 devices and 11 ports) matches;
+the LEF's three checks pass (size, each pin on its own net's metal, all metal under a pin or an
+obstruction); the planted fault macro_rint_open (rint's b left off vg's column) fails LVS as it
+should. rapdual_macro.area_um2 = 45134.
 - macro_convert_075: 0.75 V converts to 192 (code_err_lsb 0) on the whole extracted macro at
   tt, N2 96, PRE_RD 59, 6.59 uW.
-- vg_caps (the extraction's wiring capacitors on vg): 38.95 fF to vss, 246.5 fF to out (cint's
+- vg_caps (the extraction's wiring capacitors on vg): 38.88 fF to vss, 246.4 fF to out (cint's
   bus and joins over its sheet, and Magic's count of metal4 over the MIMs: notes/layout-cint.md),
   0 to clk, the selects and rst_int, 0.13 fF to the switches' logic (rstsw's rstb and rsti,
-  inside the switch), 14.5 fF to other nets (vcm 6.0 and the op-amp's own nets d1 2.9, o1 1.7,
-  tail 1.3 fF, inside the op-amp; rstsw's middle node 0.45 fF). Row vg_switching_cap: 0.13 fF
-  against 1 fF.
+  inside the switch), none to the comparator's own nets, 14.2 fF to other nets (vcm 6.0 and the
+  op-amp's own nets d1 2.9, o1 1.7, tail 1.3 fF, inside the op-amp; rstsw's middle node
+  0.45 fF; rint's inner nodes about 0.4 fF in all). Row vg_switching_cap: 0.13 fF against 1 fF.
 - The gap's east half (about 84 x 52 um) holds only the vcm and rst_int rails: the gap's height
   is the multiplexer's length on its side (49.8 um), and rint's b must meet vg's column at
   x 95, so rint and the multiplexer share the west half. A shorter multiplexer would take
