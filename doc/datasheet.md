@@ -46,8 +46,8 @@ benches simulate each cell's extraction.
 |---|---|---|---|
 | vdd | supply | analog and logic | 1.8 V (1.7 to 1.9 V) |
 | vss | supply | | ground |
-| vin | analog in | | input, 0 to 0.996 V, source impedance at most 10 kΩ |
-| vrefp | analog in | | run-down reference, 1.625 V (a bench source; about 25 nA, not counted in power) |
+| vin | analog in | | input, 0 to 0.996 V, source impedance at most 10 kΩ; at 1.7 V and 105 C it returns vrefp's excess current (see vrefp) into the source during PRE_RD and RUN_DOWN |
+| vrefp | analog in | | run-down reference, 1.625 V (a bench source; about 25 nA at tt and up to about ten times that at 1.7 V and 105 C with fast devices, most of which leaves through vin; not counted in power) |
 | vcm | analog in | | integrator common mode and comparator threshold, 1.125 V (a bench source) |
 | clk | digital in | logic, comparator | 1 MHz conversion clock; the comparator decides on the falling edge, the logic samples on the rising edge |
 | rst_n | digital in | logic | asynchronous reset, active low; the integrator is held in reset (IDLE) |
