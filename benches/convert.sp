@@ -4,7 +4,9 @@
 * output from the start sample to the result (the run-up's peak at zero input), and the
 * logic's count (N2 as the logic read it, 9 bits) and overrange flag. With {tm} = 1 the
 * conversion runs in test mode: the run-up integrates vss whatever vin is, and count is the
-* raw zero-input count, ideally 288.
+* raw zero-input count, ideally 288. With {pre_only} = 1 the run stops once PRE_RD can have
+* ended (its 73-clock timeout) and prints pre_rd alone: the mismatch samples of PRE_RD's
+* length need no more, and a whole conversion costs three times as long.
 * For the model bench's finer checks it prints cmpin_pre_a, cmpin_pre_b, cmpin_dn_a, cmpin_dn_b
 * (the comparator's input outf at the falling edge a clock before each trip's deciding edge and
 * at it, V) and vx_runup (out - vg at the edge that ends RUN_UP, V).
@@ -32,6 +34,8 @@
 .param vin = 0.75
 * test mode: 0 converts vin, 1 ties the integrator's input to vss for the run-up
 .param tm = 0
+* 0: the whole conversion; 1: up to the end of PRE_RD, pre_rd printed alone
+.param pre_only = 0
 * end of the run: 11 us + START..RUN_UP (1+2+24+73+128) + N2 (288 - 256 vin, cut 321,
 * at least 1: an input above vcm trips at the first run-down sample; 288 in test mode) +
 * DONE + 6 us of margin
@@ -53,6 +57,8 @@ rclk clks clk 1k
 vrn  rstn 0 pwl(0 0 2.2u 0 2.202u {vdd})
 vst  st   0 pwl(0 0 10.2u 0 10.202u {vdd} 11.2u {vdd} 11.202u 0)
 vtm  tms  0 {tm*vdd}
+* pre_only's value, read in .control (a .param is not a control vector)
+vpre pres 0 {pre_only}
 vcal cals 0 0
 
 xdut vdd vss vin vrefp vcm clk sel_in sel_gnd sel_ref rst_int cmp rapdual
@@ -87,8 +93,20 @@ let vin_v = @vvin[dc]
 let vdd_v = @vdd[dc]
 let tm_v = @vtm[dc]/vdd_v
 let vin_run = vin_v*(tm_v lt 0.5)
+let pre_only_v = @vpre[dc]
 let tstop = 11u + 228u + 1u*max(9, min(329, 296 - 256*vin_run)) + 8u
+* PRE_RD ends by its timeout, 11 us + (1 + 2 + 24 + 73) clocks; 4 us of margin
+if pre_only_v gt 0.5
+  let tstop = 11u + 100u + 4u
+end
 tran 20n $&tstop 0 50n
+* PRE_RD and RUN_DOWN are the two intervals with sel_ref high
+meas tran tp_on when v(sel_ref)=0.9 rise=1
+meas tran tp_off when v(sel_ref)=0.9 fall=1
+if pre_only_v gt 0.5
+  let pre_rd = floor((tp_off - tp_on)/1u + 0.5)
+  print pre_rd
+else
 * the result: done rises on the clock edge that ends RUN_DOWN; code is read half a clock later
 meas tran tdone when v(done)=0.9 rise=1
 meas tran tdfall when v(done)=0.9 fall=1
@@ -120,9 +138,6 @@ meas tran vcn2 find v(cn2) at=$&tread
 meas tran vcn1 find v(cn1) at=$&tread
 meas tran vcn0 find v(cn0) at=$&tread
 meas tran vovr find v(ovr) at=$&tread
-* PRE_RD and RUN_DOWN are the two intervals with sel_ref high
-meas tran tp_on when v(sel_ref)=0.9 rise=1
-meas tran tp_off when v(sel_ref)=0.9 fall=1
 meas tran tr_on when v(sel_ref)=0.9 rise=2
 meas tran tr_off when v(sel_ref)=0.9 fall=2
 * the model bench's finer checks (model/bench.py): the comparator's input outf at the two
@@ -207,5 +222,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata convert_wave.txt out vg cmp sel_in sel_ref rst_int
 setplot $tplot
+end
 .endc
 .end
