@@ -30,4 +30,6 @@ KLU (`option klu`) was tried on one convert run at tt: 5 to 15 % less CPU in two
 power_uw moved in its fifth digit; the time is in the devices' evaluation (ngspice's rusage:
 matrix load 102 s of 146 s), not the solve. Not taken.
 
-Result: see the README's CI line (the run after this change).
+Result: the clean-clone CI of fbdb6fa on the same machine (13:54 UTC) took 133.2 CPU-minutes,
+23 min 29 s, exit 0, with the same verdicts; the 8 samples read pre_rd 56, 62, 59, 63, 58, 57,
+61, 61 as before, and core_supply 2.69 to 5.01 uA.
