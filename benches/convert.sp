@@ -6,7 +6,7 @@
 * conversion runs in test mode: the run-up integrates vss whatever vin is, and count is the
 * raw zero-input count, ideally 288. With {pre_only} = 1 the run stops once PRE_RD can have
 * ended (its 73-clock timeout) and prints pre_rd alone: the mismatch samples of PRE_RD's
-* length need no more, and a whole conversion costs three times as long.
+* length need no more, and a whole conversion at zero input costs about four times as long.
 * For the model bench's finer checks it prints cmpin_pre_a, cmpin_pre_b, cmpin_dn_a, cmpin_dn_b
 * (the comparator's input outf at the falling edge a clock before each trip's deciding edge and
 * at it, V) and vx_runup (out - vg at the edge that ends RUN_UP, V).

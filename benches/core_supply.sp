@@ -5,10 +5,11 @@
 * settling from a defined start (the latches start reset).
 * Known trap: with a large step a StrongARM latch can sit numerically balanced while its clock
 * is held and draw ten times its current. Here gear with trtol = 1 resolves it at a 1 ns step:
-* against a 0.05 ns step the figure moved by 0.005 % at most over the five corners (3.6697
-* against 3.6724 uA at tt, run 2026-12-26 on the extracted core), at a 20th of the CPU. The
-* deck checks it anyway: at the end of each averaged clock's evaluation (0.45 us after the
-* falling edge) o1 and o2 must be apart by 0.8 vdd, or no figure is printed.
+* against a 0.05 ns step the figure is 0.06 to 0.10 % lower over the five corners (3.6696
+* against 3.6724 uA at tt, runs of 2026-12-26 on the extracted core), at a 13th of the CPU.
+* The deck checks the trap: at the end of each averaged clock's evaluation (0.45 us after the
+* falling edge) o1 and o2 must be apart by 0.8 vdd, or no figure is printed; a measure that
+* fails keeps -99 and counts as unresolved.
 
 .include $ROOT/netlist/core.spice
 
@@ -33,15 +34,18 @@ let nbal = 0
 let k = 4
 while k lt 12
   let ts = k*1u + 0.95u
+  let o1k = -99
+  let o2k = -99
   meas tran o1k find v(xc.xcmp.o1) at=$&ts
   meas tran o2k find v(xc.xcmp.o2) at=$&ts
-  if abs(o1k - o2k) lt 0.8*vdd_v
+  let unres = (o1k lt -98) + (o2k lt -98) + (abs(o1k - o2k) lt 0.8*vdd_v)
+  if unres gt 0
     let nbal = nbal + 1
   end
   let k = k + 1
 end
 if nbal gt 0
-  echo "core_supply: the StrongARM was unresolved at $&nbal of 8 evaluations: no current figure"
+  echo "core_supply: the StrongARM was unresolved (or not measured) at $&nbal of 8 evaluations: no current figure"
 else
   let core_supply_ua = -iavg*1e6
   print core_supply_ua

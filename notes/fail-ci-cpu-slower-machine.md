@@ -14,17 +14,19 @@ time a run, about its CPU with one thread): the 21 convert runs about 87 minutes
 core_supply deck 15 (5 runs of 175 s), the comparator's offset decks 14, the model bench about
 30 over its five corners.
 
-Fix, two bench changes that keep every figure, no row, sample count or corner cut:
+Fix, two bench changes, no row, sample count or corner cut:
 - The 8 mismatch samples of pre_rd_mismatch ran whole conversions at zero input (about 270 s
   each) for one figure read when PRE_RD ends. benches/convert.sp takes `pre_only = 1`: it stops
   at 115 us (PRE_RD's 73-clock timeout ends by 111 us) and prints pre_rd alone; the row sets it.
   At tt the nominal run read pre_rd = 59 both ways, in about 60 s against 270 s.
 - core_supply held its step to 0.05 ns over 12 us (240 000 steps, 175 s a corner), from the
-  known trap of a StrongARM left numerically balanced by a large step. With gear and
-  trtol = 1 a 1 ns step gave the same current within 0.005 % at all five corners (50 ns:
-  within 0.05 %), 13 s a corner. The deck now checks the trap itself: o1 and o2 must be
-  0.8 vdd apart at the end of each averaged clock's evaluation, or it prints no figure (a
-  copy that samples in precharge instead, where o1 = o2, prints none: 8 of 8 unresolved).
+  known trap of a StrongARM left numerically balanced by a large step (ten times the current).
+  With gear and trtol = 1 a 1 ns step reads 0.06 to 0.10 % lower at the five corners (tt
+  3.6696 against 3.6724 uA; a 50 ns step 0.04 to 0.08 % lower), 13 s a corner: a small
+  systematic shift, not the trap. The deck now checks the trap itself: o1 and o2 must be
+  0.8 vdd apart at the end of each averaged clock's evaluation, and a measure that fails
+  counts as unresolved, or it prints no figure (copies that sample in precharge, where
+  o1 = o2, or read a node that does not exist print none: 8 of 8 unresolved).
 
 KLU (`option klu`) was tried on one convert run at tt: 5 to 15 % less CPU in two tries, with
 power_uw moved in its fifth digit; the time is in the devices' evaluation (ngspice's rusage:
@@ -33,3 +35,6 @@ matrix load 102 s of 146 s), not the solve. Not taken.
 Result: the clean-clone CI of fbdb6fa on the same machine (13:54 UTC) took 133.2 CPU-minutes,
 23 min 29 s, exit 0, with the same verdicts; the 8 samples read pre_rd 56, 62, 59, 63, 58, 57,
 61, 61 as before, and core_supply 2.69 to 5.01 uA.
+After that run the core_supply deck was mended so that a failed measure of o1 or o2 counts as
+unresolved (it had kept the previous clock's value); at tt it reads the same 3.669634 uA
+(`signoff sim signoff/core.toml core_supply --corner tt`), the other corners not rerun.
