@@ -36,5 +36,12 @@ Result: the clean-clone CI of fbdb6fa on the same machine (13:54 UTC) took 133.2
 23 min 29 s, exit 0, with the same verdicts; the 8 samples read pre_rd 56, 62, 59, 63, 58, 57,
 61, 61 as before, and core_supply 2.69 to 5.01 uA.
 After that run the core_supply deck was mended so that a failed measure of o1 or o2 counts as
-unresolved (it had kept the previous clock's value); at tt it reads the same 3.669634 uA
-(`signoff sim signoff/core.toml core_supply --corner tt`), the other corners not rerun.
+unresolved (it had kept the previous clock's value); the final CI below reads the same
+currents at the five corners.
+The final clean-clone CI of 6d23ad8 (14:19 UTC) gave the same results table and took 173.5
+CPU-minutes, 28 min 51 s: every simulation ran about 1.27 times as long as at 13:54 UTC (the
+convert deck at tt 208 s against 160 s) on the same machine. The limit is therefore not met
+with a margin for this machine's spread. What is left is not duplicated work in one run: the
+21 convert decks (about 74 minutes in that run) and the model bench (about 9 minutes of wall
+time a corner, its transistor conversion and offset seeds beside the sign-off's own, which no
+run can share with it).
